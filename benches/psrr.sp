@@ -1,0 +1,24 @@
+* psrr: input-referred rejection of the shared supply, at the code that cancels +16 mV
+.param vos_mv=16
+.csparam vdd_level={vdd}
+.include ac_fixture.inc
+
+.control
+set num_threads=1
+.include ac_trim.inc
+
+* input path
+ac dec 20 1 500k
+let input_gain = mag((i(vmp) - i(vmn)) / (v(sp) - v(sn)))
+set input_plot = $curplot
+
+* supply path
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter vsupply acmag = 1
+ac dec 20 1 500k
+let supply_gain = mag(i(vmp) - i(vmn))
+let rejection = db({$input_plot}.input_gain / supply_gain)
+meas ac psrr_db min rejection from=1 to=500k
+.endc
+.end

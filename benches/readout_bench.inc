@@ -1,0 +1,54 @@
+* Whole-readout testbench: supplies, clocks, controls, filter model and the readout
+* Deck parameters: vos_mv, amp_uv, rrl_level, pol_level, refs_level, step_mv, step_at
+
+.include ../spice/readout.sp
+.include filter_model.inc
+.param f_drive=30e3 t_drive={1 / f_drive} t_clk={t_drive / 16}
+.param first_edge=10u reset_release=4u edge=1n
+
+* supplies through their package resistance
+Vsupply vsup 0 {vdd}
+Rvdda vsup vdda 0.5
+Rvddd vsup vddd 0.5
+Cvdda vdda 0 100p
+Cvddd vddd 0 100p
+
+* clocks: drive and reference edges fall on falling clk edges
+Vclk clk_src 0 PULSE(0 {vdd} {first_edge - t_clk / 2} {edge} {edge} {t_clk / 2 - edge} {t_clk})
+Vdrive drive_src 0 PULSE(0 {vdd} {first_edge} {edge} {edge} {t_drive / 2 - edge} {t_drive})
+Vref0 ref0_src 0 PULSE(0 {refs_level * vdd} {first_edge + 5 * t_clk} {edge} {edge} {t_drive / 2 - edge} {t_drive})
+Vref1 ref1_src 0 PULSE(0 {refs_level * vdd} {first_edge + 7 * t_clk} {edge} {edge} {t_drive / 2 - edge} {t_drive})
+
+* controls
+Vrst rst_src 0 PWL(0 0 {reset_release} 0 {reset_release + edge} {vdd})
+Vpol pol_src 0 {pol_level * vdd}
+Vrrl rrl_src 0 {rrl_level * vdd}
+
+* host-side drivers
+* The clock feeds only the sequencer's input bridge, and a buffer on it doubles the
+* run time through its 32 edges a period, so it comes from a 100 Ohm source instead.
+Rclk clk_src clk 100
+Cclk clk 0 20f
+Xbdrive drive_src 0 0 vddd vddd drive_in sky130_fd_sc_hd__buf_4
+Xbref0 ref0_src 0 0 vddd vddd ref0 sky130_fd_sc_hd__buf_4
+Xbref1 ref1_src 0 0 vddd vddd ref1 sky130_fd_sc_hd__buf_4
+Xbrst rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
+Xbpol pol_src 0 0 vddd vddd pol sky130_fd_sc_hd__buf_2
+Xbrrl rrl_src 0 0 vddd vddd rrl_en sky130_fd_sc_hd__buf_2
+
+* filter, with a calibration step for the trim bench
+Vstep vstep 0 PWL(0 0 {step_at} 0 {step_at + 10n} {step_mv * 1m})
+Xfilter drive_out vstep inp inn filter_model vdd={vdd} vos_mv={vos_mv} amp_uv={amp_uv}
+
+* readout and its loads
+Xreadout vdda 0 vddd 0 inp inn clk drive_in ref0 ref1 pol rst_n rrl_en
++ drive_out bitstream trim_done code0 code1 code2 code3 code4 code5 readout
+Cdrive drive_out 0 50f
+Cbit bitstream 0 20f
+Cdone trim_done 0 20f
+Ccode0 code0 0 10f
+Ccode1 code1 0 10f
+Ccode2 code2 0 10f
+Ccode3 code3 0 10f
+Ccode4 code4 0 10f
+Ccode5 code5 0 10f

@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first-cut circuit, with its cause and the fix. Figures come from the block decks under ``blocks/`` or from ``signoff sim`` runs of the schematic, as named.
+
+Transconductor
+--------------
+
+PMOS input pair without headroom at ss_cold
+  The first cut used a PMOS pair, as the plan had it. At ss, -40 C and 1.62 V a pfet_01v8 needs a source-gate voltage of about 0.86 V at 95 uA, so with the inputs at 0.81 V the tail would have to sit at 1.67 V, above the supply. The tail fell into triode and the outputs collapsed to 0.04 V. The pair is now NMOS (w=5 l=0.25, 36 fingers a side) on a wide weak-inversion tail that needs only about 0.1 V, folded into PMOS sources at the top. The aux pair stayed PMOS and now injects at the sink nodes below the NMOS cascodes, so the trim DAC's output common mode (about 0.4 V) did not have to move. ``blocks/transconductor/op.sp`` shows every device in saturation at all three corners.
+
+Low output resistance of the folding branch
+  With a narrow PMOS cascode-bias diode the top sources sat 0.18 to 0.24 V from the rail and Rout was about 3.4 MOhm. A matched diode under a res_high_po resistor now biases each cascode, and the NMOS cascodes are l=2. Rout is 5.5 to 6.0 MOhm over the corners (``blocks/transconductor/ac.sp``).
+
+CMFB tail at the edge of saturation at ss
+  The CMFB tail had 83 mV across it at ss_cold. Wider sense pairs (m=8) raised it to 118 mV.
+
+Input noise far above the plan's 9 nV/rtHz
+  ``blocks/transconductor/ac.sp`` gives 41 to 47 nV/rtHz at 30 kHz, mostly flicker noise of the input pair, whose gate area is fixed by the 0.35 pF Cgg limit. It is not a row of the specification, but the plan's noise estimate (5.6 mdeg rms per conversion) rests on 9 nV/rtHz and must be redone with the model.
+
+Trim DAC
+--------
+
+Switch trees dominated the whole-circuit run time
+  The first DAC was a 64-tap res_high_po string with two 6-level switch trees, 335 devices. In the trim bench it took 60 % of the transient time. The DAC is now a binary-weighted PMOS current-steering DAC on res_high_po loads, fed from its own 10 uA bias input. Each bit steers 2^k units of 0.25 uA to auxp when set and to auxn when clear, which gives auxp - auxn = (2 code - 63) R Iu with the half-LSB offset built in. It has 42 devices, is monotonic at every corner (steps 15.71 to 15.87 mV at tt, ``blocks/trim_dac/dac.sp``), and its 1/75 ripple input no longer depends on switch resistance, because the switches carry current from a source.
+
+A fixed half-LSB offset does not make the SAR round
+  The plan offsets the DAC levels by half an LSB so that the SAR rounds. The same DAC both compares and cancels, so any fixed offset moves the compare and the kept level together, and the SAR still truncates. The first whole-circuit trim at tt left +0.45, +0.53 and +0.62 mV after trim at -16, 0 and +16 mV. A half unit now sits at auxn during the search and moves to auxp when ``trimmed`` (trim_done) rises, so the search compares half an LSB below the level that is kept. The residuals became +0.35, +0.26 and +0.18 mV, each the nearer of the two codes around it.
+
+Integrator
+----------
+
+Unstable common-mode loop
+  A high-gain CMFB amplifier driving the two-stage common-mode path gave -39 deg of phase margin. The CMFB amplifier is now diode-loaded, with the load gates on the diode, which gives 63 to 77 deg over the corners and temperatures (stability bench).
+
+Reset left 0.2 V across the outputs
+  During reset the OTA kept its full open-loop gain on its own offset. A small switch now shorts the first-stage outputs during reset as well.
+
+Slow reset at ss
+  At ss_cold, 0.8 V common mode leaves the NMOS reset switches little overdrive and the PMOS none. The output and virtual-ground shorts are 24 um wide, and the residue after one clock fell from 26 mV to 16 uV.
+
+Ripple loop
+-----------
+
+PMOS summing pair could not bias near 0.6 V
+  A pfet_01v8 |Vt| of 1.1 to 1.2 V at ss_cold left no room. The summing nodes now sit at 0.25 V, set by 2.5 uA into 100 kOhm of res_high_po, and CH3 and the reset short at the summing nodes are NMOS only.
+
+Ripple OTA gain below 60 dB
+  The output CMFB senses through 2 x 6 MOhm of res_high_po, and that load limits the gain to about 54.5 dB. A MOS sense pair cannot cover plus or minus 0.5 V a side at 1.62 V. This is still open (see ``signoff/pending``).
+
+Bias, comparator and logic
+--------------------------
+
+``mult`` does not multiply a kit device
+  In the kit's models ``mult=`` scales only the mismatch term. Devices meant to be multiplied carry ``m=N``, and ``mult=N`` as well where the mismatch of N units must average.
+
+Start-up pull-up too long for the ss model
+  An L of 20 um failed the model's parameter check at ss. The pull-up is now L = 15 um, at 0.4 to 1.1 uA.
+
+Comparator latch loaded unequally
+  The SR latch sat directly on the StrongARM's latch nodes, whose capacitance then depended on its state. Symmetric inverters now buffer the latch nodes into a NOR SR latch.
+
+SAR found code 0
+  The first whole-circuit trim ran every bit to 0. phase_logic holds CH1 crossed (chp low) until trim_done, so a positive offset drives the integrator negative, while the sequencer kept a bit on comp = 1. The sequencer now keeps the trial bit on comp = 0, and its testbench models the crossed chopper.
+
+Falling-edge skew at ss
+  The drive_out to chp skew is 159 ps on the falling edge at ss_cold against a 100 ps budget, and chn lags chp by up to 250 ps (``blocks/phase_logic/timing.sp``). A weaker gate and a separate NAND for chn each made it worse. Still open.
+
+Simulation
+----------
+
+Co-simulation stopped with a time-reversal error
+  After a rejected time step ngspice backs up, and the Icarus shim reports an error when the step is longer than one Verilog tick. With a 1 ps precision the ripple bench hit it once in 80 periods, and signoff voids any run with an error. The sequencer and its wrapper now use a 10 ns precision. The shim never dates an output before the time it was called, so the coarser tick only quantises the sequencer's own timing, which runs on a 2.08 us clock.
+
+Clock edges set the run time
+  In a 10-period profile, 2,200 of 3,000 time points sat on the 32 clock edges a period, and the kit buffer on the clock added about 40 % to the run time. The clock only feeds the sequencer's input bridge, so the benches drive it from a 1 ns source through 100 Ohm.

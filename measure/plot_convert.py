@@ -1,0 +1,44 @@
+"""Plot of the integrator output and the bitstream from a convert run."""
+
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import readout_measure as rm  # noqa: E402
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: plot_convert.py CONVERT_DAT PNG", file=sys.stderr)
+        return 2
+    try:
+        data = rm.read_wrdata(argv[1])
+        time = rm.column(data, "time")
+        vdiff = rm.column(data, "outp") - rm.column(data, "outn")
+        bitstream = rm.column(data, "bitstream")
+    except rm.MeasureError as error:
+        print(f"plot_convert: {error}", file=sys.stderr)
+        return 1
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.5))
+    top.plot(time * 1e3, vdiff * 1e3, linewidth=0.6)
+    top.set_ylabel("outp - outn (mV)")
+    top.grid(True, linewidth=0.3)
+    bottom.plot(time * 1e3, bitstream, linewidth=0.6, color="tab:red")
+    bottom.set_ylabel("bitstream (V)")
+    bottom.set_xlabel("time (ms)")
+    bottom.grid(True, linewidth=0.3)
+    figure.suptitle("Whole readout at tt, 16 mV filter offset (schematic)")
+    figure.tight_layout()
+    figure.savefig(argv[2], dpi=110)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

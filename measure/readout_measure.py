@@ -1,0 +1,162 @@
+"""Figures that the benches compute from ngspice waveforms."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+DRIVE_HZ = 30e3
+PERIOD_S = 1.0 / DRIVE_HZ
+REF_PHASES_DEG = (22.5, 67.5)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_wrdata(path):
+    """Read a file written by ngspice wrdata with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+    if len(header) < 2 or len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    """A waveform by net name: NAME, v(NAME) or v(INSTANCE.NAME) when only one matches."""
+    for key in (name, f"v({name})"):
+        if key in waves:
+            return waves[key]
+    inner = [key for key in waves if key.endswith(f".{name})")]
+    if len(inner) == 1:
+        return waves[inner[0]]
+    raise MeasureError(f"waveform {name} is missing or ambiguous (have {', '.join(waves)})")
+
+
+# edges and samples
+
+def crossings(time, value, level, edge="both"):
+    """Times where value crosses level, linearly interpolated."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if edge == "rise":
+        index = index[above[index + 1]]
+    elif edge == "fall":
+        index = index[~above[index + 1]]
+    elif edge != "both":
+        raise ValueError(edge)
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, at):
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError("sample time outside the waveform")
+    return np.interp(at, time, value)
+
+
+# ripple
+
+def ripple_pp(time, vdiff, edge_times, start, stop):
+    """Largest second difference of vdiff sampled at the chopper edges in [start, stop].
+
+    A triangle of p-p amplitude A sampled at its corners gives exactly A, and a
+    linear drift cancels.
+    """
+    edges = np.asarray(edge_times, dtype=float)
+    x = sample(time, vdiff, edges)
+    inner = [n for n in range(1, len(edges) - 1) if start <= edges[n] <= stop]
+    if len(inner) < 2:
+        raise MeasureError(f"only {len(inner)} chopper edges between {start:g} s and {stop:g} s")
+    second = [x[n] - 0.5 * (x[n - 1] + x[n + 1]) for n in inner]
+    return float(np.max(np.abs(second)))
+
+
+# phase and count
+
+def filter_phase_deg(temp_c, spacing_um=24.0, drive_hz=DRIVE_HZ, diffusivity_27c=0.86):
+    """Phase lag of the electro-thermal filter, s sqrt(pi f / D), with D scaling as T^-1.8."""
+    kelvin = temp_c + 273.15
+    diffusivity = diffusivity_27c * (kelvin / 300.15) ** -1.8 * 1e-4
+    return math.degrees(spacing_um * 1e-6 * math.sqrt(math.pi * drive_hz / diffusivity))
+
+
+def ones_fraction(phase_deg):
+    """Share of periods that use ref1 when the loop balances at this filter phase."""
+    low, high = REF_PHASES_DEG
+    if not low < phase_deg < high:
+        raise MeasureError(f"filter phase {phase_deg:.2f} deg is outside {low} to {high} deg")
+    up = math.sin(math.radians(phase_deg - low))
+    down = math.sin(math.radians(high - phase_deg))
+    return up / (up + down)
+
+
+def phase_from_fraction(mu):
+    """Inverse of ones_fraction."""
+    if not 0.0 < mu < 1.0:
+        raise MeasureError(f"ones fraction {mu} has no phase")
+    low, high = REF_PHASES_DEG
+    span = math.radians(high - low)
+    # mu sin(span - x) = (1 - mu) sin(x), with x = phi - low
+    x = math.atan2(mu * math.sin(span), (1.0 - mu) + mu * math.cos(span))
+    return low + math.degrees(x)
+
+
+def period_bits(time, bitstream, first_edge, first, last, threshold):
+    """Bitstream level in the middle of each drive period first..last."""
+    at = first_edge + (np.arange(first, last + 1) + 0.5) * PERIOD_S
+    return (sample(time, bitstream, at) > threshold).astype(int)
+
+
+def count_error(bits, phase_deg):
+    return float(np.sum(bits) - len(bits) * ones_fraction(phase_deg))
+
+
+# offset after trim
+
+def slope(time, value, start, stop):
+    pick = (time >= start) & (time <= stop)
+    if np.count_nonzero(pick) < 3:
+        raise MeasureError(f"fewer than three points between {start:g} s and {stop:g} s")
+    return float(np.polyfit(time[pick], value[pick], 1)[0])
+
+
+def residual_offset_mv(time, vdiff, first_window, second_window, step_mv, swing):
+    """Input-referred offset from integrator slopes before and after a known input step.
+
+    The slope is gm (Vos + step) / C_int, so the ratio of the two slopes gives Vos
+    with gm and C_int cancelled.
+    """
+    for start, stop in (first_window, second_window):
+        pick = (time >= start) & (time <= stop)
+        if np.any(np.abs(vdiff[pick]) > swing):
+            raise MeasureError(f"integrator beyond {swing} V between {start:g} s and {stop:g} s")
+    before = slope(time, vdiff, *first_window)
+    after = slope(time, vdiff, *second_window)
+    if after == before:
+        raise MeasureError("input step did not move the integrator slope")
+    return step_mv * before / (after - before)

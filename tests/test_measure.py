@@ -1,0 +1,178 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+MEASURE = os.path.join(HERE, "..", "measure")
+sys.path.insert(0, MEASURE)
+
+import readout_measure as rm  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def triangle(time, period, amplitude_pp, drift=0.0):
+    phase = (time / period) % 1.0
+    tri = np.where(phase < 0.5, phase * 2, 2 - phase * 2) - 0.5
+    return amplitude_pp * tri + drift * time
+
+
+# ripple
+
+def test_ripple_of_triangle_is_its_peak_to_peak():
+    time = np.linspace(0, 10e-3, 200001)
+    vdiff = triangle(time, rm.PERIOD_S, 0.040, drift=3.0)
+    edges = np.arange(1, 599) * rm.PERIOD_S / 2
+    value = rm.ripple_pp(time, vdiff, edges, 1e-3, 9e-3)
+    assert value == pytest.approx(0.040, rel=0.01)
+
+
+def test_ripple_picks_worst_wherever_it_sits():
+    time = np.linspace(0, 10e-3, 200001)
+    edges = np.arange(1, 599) * rm.PERIOD_S / 2
+    small, large = 0.010, 0.050
+    early = np.where(time < 5e-3, triangle(time, rm.PERIOD_S, large), triangle(time, rm.PERIOD_S, small))
+    late = np.where(time < 5e-3, triangle(time, rm.PERIOD_S, small), triangle(time, rm.PERIOD_S, large))
+    assert rm.ripple_pp(time, early, edges, 1e-3, 9e-3) == pytest.approx(large, rel=0.02)
+    assert rm.ripple_pp(time, late, edges, 1e-3, 9e-3) == pytest.approx(large, rel=0.02)
+
+
+def test_ripple_needs_edges_in_window():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(rm.MeasureError):
+        rm.ripple_pp(time, time * 0, [1e-4, 2e-4], 5e-4, 6e-4)
+
+
+def test_crossings_by_edge():
+    time = np.linspace(0, 4, 4001)
+    square = (np.sin(2 * math.pi * (time - 0.25)) > 0).astype(float)
+    rise = rm.crossings(time, square, 0.5, "rise")
+    fall = rm.crossings(time, square, 0.5, "fall")
+    assert rise[0] == pytest.approx(0.25, abs=2e-3)
+    assert fall[0] == pytest.approx(0.75, abs=2e-3)
+    assert len(rm.crossings(time, square, 0.5)) == len(rise) + len(fall)
+
+
+# phase and count
+
+def test_filter_phase_at_both_ends_and_typical():
+    assert rm.filter_phase_deg(27) == pytest.approx(45.5, abs=0.1)
+    assert rm.filter_phase_deg(-40) == pytest.approx(36.3, abs=0.1)
+    assert rm.filter_phase_deg(125) == pytest.approx(58.7, abs=0.1)
+
+
+def test_ones_fraction_follows_phase():
+    assert rm.ones_fraction(45.0) == pytest.approx(0.5)
+    low = rm.ones_fraction(30.0)
+    high = rm.ones_fraction(60.0)
+    assert low < 0.5 < high
+    assert low == pytest.approx(1 - high)
+    assert rm.ones_fraction(30.0) == pytest.approx(
+        math.sin(math.radians(7.5)) / (math.sin(math.radians(7.5)) + math.sin(math.radians(37.5))))
+
+
+def test_phase_decode_inverts_fraction():
+    for phase in (25.0, 36.26, 45.5, 58.7, 65.0):
+        assert rm.phase_from_fraction(rm.ones_fraction(phase)) == pytest.approx(phase, abs=1e-9)
+
+
+def test_phase_outside_references_fails():
+    with pytest.raises(rm.MeasureError):
+        rm.ones_fraction(70.0)
+    with pytest.raises(rm.MeasureError):
+        rm.phase_from_fraction(1.0)
+
+
+def test_count_error_sign():
+    bits = np.array([1] * 40 + [0] * 24)
+    assert rm.count_error(bits, 45.0) == pytest.approx(8.0)
+    assert rm.count_error(1 - bits, 45.0) == pytest.approx(-8.0)
+
+
+def test_period_bits_sample_mid_period():
+    time = np.linspace(0, 10 * rm.PERIOD_S, 10001)
+    bitstream = np.where(((time / rm.PERIOD_S).astype(int) % 2) == 1, 1.8, 0.0)
+    bits = rm.period_bits(time, bitstream, 0.0, 0, 7, 0.9)
+    assert list(bits) == [0, 1, 0, 1, 0, 1, 0, 1]
+
+
+# offset
+
+def test_residual_offset_from_two_slopes():
+    gain = 1.4e-3 / 28e-12
+    time = np.linspace(0, 4e-6, 4001)
+    for offset_mv in (0.37, -0.52):
+        step = np.where(time > 2e-6, 1.0, 0.0)
+        rate = gain * (offset_mv + step) * 1e-3
+        vdiff = np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+        value = rm.residual_offset_mv(time, vdiff, (0.2e-6, 1.8e-6), (2.2e-6, 3.8e-6), 1.0, 0.8)
+        assert value == pytest.approx(offset_mv, rel=0.01)
+
+
+def test_residual_offset_refuses_saturated_integrator():
+    time = np.linspace(0, 4e-6, 401)
+    vdiff = np.full_like(time, 1.2)
+    with pytest.raises(rm.MeasureError):
+        rm.residual_offset_mv(time, vdiff, (0.2e-6, 1.8e-6), (2.2e-6, 3.8e-6), 1.0, 0.8)
+
+
+# waveform files
+
+def test_read_wrdata_case():
+    waves = rm.read_wrdata(os.path.join(CASES, "wrdata_small.dat"))
+    assert list(waves) == ["time", "v(outp)", "v(outn)"]
+    assert rm.column(waves, "outp")[2] == pytest.approx(0.95)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.dat", "wrdata_short_row.dat", "wrdata_missing.dat"])
+def test_read_wrdata_bad_input_fails(name):
+    with pytest.raises(rm.MeasureError):
+        rm.read_wrdata(os.path.join(CASES, name))
+
+
+def test_column_finds_an_inner_net_once(tmp_path):
+    path = tmp_path / "inner.dat"
+    path.write_text("time v(xreadout.outp) v(xother.outp) v(xreadout.outn)\n0 1 2 3\n1 1 2 3\n")
+    waves = rm.read_wrdata(str(path))
+    assert rm.column(waves, "outn")[0] == 3
+    with pytest.raises(rm.MeasureError):
+        rm.column(waves, "outp")
+
+
+def test_missing_column_fails():
+    waves = rm.read_wrdata(os.path.join(CASES, "wrdata_small.dat"))
+    with pytest.raises(rm.MeasureError):
+        rm.column(waves, "bitstream")
+
+
+def test_post_fails_the_bench_on_missing_waveform(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+    for bench in ("ripple", "convert", "trim"):
+        result = subprocess.run([sys.executable, os.path.join(MEASURE, "post.py"), bench],
+                                env=env, capture_output=True, text=True)
+        assert result.returncode == 1
+        assert "no waveform file" in result.stderr
+
+
+@pytest.mark.parametrize("bench, ones", [("convert", 40), ("convert_reversed", 24)])
+def test_post_convert_on_a_known_bitstream(tmp_path, bench, ones):
+    time = np.linspace(0, 170 * rm.PERIOD_S, 34001)
+    period = ((time - 10e-6) / rm.PERIOD_S).astype(int)
+    # 40 ones in periods 96 to 159: the first 40 of them high
+    bitstream = np.where((period >= 96) & (period < 136), 1.8, 0.0)
+    with open(tmp_path / "convert.dat", "w") as handle:
+        handle.write("time v(bitstream)\n")
+        for t, b in zip(time, bitstream):
+            handle.write(f"{t:.9e} {b:.3f}\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, os.path.join(MEASURE, "post.py"), bench],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert int(figures["count"]) == ones
+    expected = ones - 64 * rm.ones_fraction(rm.filter_phase_deg(27))
+    assert float(figures["count_error"]) == pytest.approx(expected, abs=1e-3)
