@@ -33,5 +33,24 @@ signoff: build
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Design-review runs. Each writes its results, failures too, into doc/.
+TRIM_SWEEP_MV := 15,15.25,15.5,15.75,16,16.25,16.5,16.75,17
+
+trim-sweep: build
+	for corner in ss_cold ff_hot; do \
+	  signoff sim $(SIGNOFF_CONFIG) trim --corner $$corner --samples 0 --at vos_mv=$(TRIM_SWEEP_MV) \
+	    > doc/trim_sweep_$$corner.txt 2>&1; echo "exit status $$?" >> doc/trim_sweep_$$corner.txt; \
+	  cp $(BUILD)/signoff/rosephase.sim.trim/spec/values.csv doc/trim_sweep_$$corner.csv; \
+	done
+
+mismatch-ripple: build
+	signoff sim $(SIGNOFF_CONFIG) ripple --corner tt --samples 20 > doc/mismatch_ripple.txt 2>&1; \
+	  echo "exit status $$?" >> doc/mismatch_ripple.txt
+	cp $(BUILD)/signoff/rosephase.sim.ripple/spec/values.csv doc/mismatch_ripple.csv
+
+ripple-hot: build
+	signoff sim $(SIGNOFF_CONFIG) ripple_hot --corner ff_hot > doc/ripple_hot.txt 2>&1; \
+	  echo "exit status $$?" >> doc/ripple_hot.txt
+
 clean:
 	rm -rf $(BUILD)

@@ -27,6 +27,9 @@ Switch trees dominated the whole-circuit run time
 A fixed half-LSB offset does not make the SAR round
   The plan offsets the DAC levels by half an LSB so that the SAR rounds. The same DAC both compares and cancels, so any fixed offset moves the compare and the kept level together, and the SAR still truncates. The first whole-circuit trim at tt left +0.45, +0.53 and +0.62 mV after trim at -16, 0 and +16 mV. A half unit now sits at auxn during the search and moves to auxp when ``trimmed`` (trim_done) rises, so the search compares half an LSB below the level that is kept. The residuals became +0.35, +0.26 and +0.18 mV, each the nearer of the two codes around it.
 
+DAC current followed the supply
+  With the current-steering DAC the psrr row still missed. At the +16 mV code the aux difference moved 37.8 mV per volt of supply, 13 %/V of the DAC current, because the NMOS input mirror runs in weak inversion with its drain on the PMOS reference diode, which follows vdda, and DIBL sets its current. The mirror is now L = 8 um (16.1 mV/V on the same sample), and a 0.8 pF MIM holds the reference gate to vdda at high frequency. The rest of the miss, at ss_cold, is in the transconductor (``doc/attempts/psrr.rst``).
+
 Integrator
 ----------
 

@@ -3,8 +3,11 @@
 .subckt trim_dac vdda vssa d0 d1 d2 d3 d4 d5 trimmed ripp ripn auxp auxn ib
 
 * bias from ib
-xnb ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 uA diode, two 5 uA units
-xnm pref ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 uA into the PMOS reference
+xnb ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 uA diode, two 5 uA units
+* In weak inversion the mirror's current follows its drain through DIBL, and its drain
+* follows vdda, so it is long: L = 2 gave 13 %/V of DAC current, L = 8 gives 5 %/V.
+xnm pref ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 uA into the PMOS reference, long against DIBL
+xcref vdda pref sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, holds the sources' gate to vdda at high frequency
 xpref pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 m=40 mult=40 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 40 units of 0.25 uA, long L so the units match in strong inversion
 
 * Each bit steers 2^k units to auxp when set and to auxn when clear, so

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second reading of the plan and the specification added four cases (A1 to A4). Each finding below has its failing case, its severity, the fix, and the test or run that covers it now. "Pending" means the covering run is not built or not met yet, and the item stands in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 26 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The SAR truncates, leaving up to one LSB, beyond the ripple loop's range
+     - tt, +16 mV: up to 0.85 mV left against 0.51 mV of loop range
+     - blocks ripple
+     - The plan's fixed half-LSB level offset does not round, because the same DAC compares and cancels (design notes). A half unit now sits at auxn during the search and moves to auxp at trim_done, so the search compares half an LSB below the kept level.
+     - ``offset`` and ``offset_mismatch`` rows (trim bench at -16, 0 and +16 mV); ``make trim-sweep``, quarter-LSB steps from 15 to 17 mV at ss_cold and ff_hot: residuals from -0.41 to +0.35 mV and from -0.53 to +0.52 mV (``doc/trim_sweep_ss_cold.csv``, ``doc/trim_sweep_ff_hot.csv``)
+   * - 2
+     - Trim span and LSB track absolute temperature
+     - ss_cold, +16 mV plus the transconductor's own offset: span too short
+     - blocks offset and ripple
+     - Span sized for the cold end. ``blocks/transconductor/trim.sp`` gives plus or minus 30.0, 31.7 and 36.8 mV at ss_cold, tt and ff_hot
+     - ``offset`` row at ss_cold and ff_hot; ``make trim-sweep`` (above)
+   * - 3
+     - Ripple floor of the ripple OTA's offset, and fast mode too short
+     - tt with 10 mV of ripple-OTA offset: about 29 mV pp
+     - loses margin
+     - Cfast 5.1 pF switched at the chopped node, plate tied to the summing-node level when off. Ripple-OTA gain is 54.5 dB, not the planned 60 dB (pending)
+     - ``ripple`` row at every corner; ``make mismatch-ripple`` (20 samples at tt, ``doc/mismatch_ripple.csv``)
+   * - 4
+     - Integrator leak survives the polarity halves
+     - 125 C, 60 dB and 5 MOhm: 3.7 mdeg
+     - loses margin
+     - Integrator DC gain 80.5 to 82.7 dB and transconductor Rout 5.5 to 6.0 MOhm, so gain times Rout is above 5e10 Ohm at every corner (block decks)
+     - ``phase_error`` row of the model (pending, the model is not built)
+   * - 5
+     - Two common-mode loops fight over one node in reset
+     - ss_cold, release after a SAR reset: virtual ground leaves its range
+     - blocks trim
+     - Resets are differential only (outp to outn, vgp to vgn, and the first-stage outputs)
+     - trim bench at ss_cold, which prints ``vg_cm_min`` and ``vg_cm_max`` over the SAR
+   * - 6
+     - Ripple OTA summing nodes have no DC path
+     - ff_hot: leakage walks them out of range in 0.2 to 0.3 s
+     - blocks the main figure in use
+     - Input common-mode loop that senses both summing nodes and can source or sink into each
+     - ``make ripple-hot`` (ripple loop alone at ff_hot for 100 ms, ``doc/ripple_hot.txt``); the model's leakage (pending)
+   * - 7
+     - Filter model gated by trim_done, so the trim never saw the offset
+     - any corner, +16 mV: trim finds mid-scale
+     - blocks offset, ripple, function
+     - The offset and the 10 kOhm are present from t = 0. The AC term is derived from drive_out, which stays low until trim_done
+     - ``offset`` row at -16 and +16 mV (codes 16 and 46 at tt)
+   * - 8
+     - Lag referred to the source, and each corner's own lag subtracted in the model
+     - ss_cold: the Cgg pole and the spread never reach phase_error
+     - row measured wrongly
+     - ``lag`` is measured from the pins through CH1 into the integrator; Cgg is 0.27 to 0.28 pF a pin
+     - ``lag`` row; model with one committed fixed lag (pending)
+   * - 9
+     - CI budget left out faults and flow
+     - 2 cores: about 115 minutes
+     - loses margin
+     - Seconds per drive period and the CI wall time are recorded in the README
+     - README benchmark table
+   * - 10
+     - pol not retimed
+     - pol toggled between 112.5 and 157.5 deg: runt demodulator pulses
+     - minor
+     - pol and the bitstream are registered on the rising edge of drive_in in ``phase_logic``
+     - a phase_logic case that toggles pol mid-period (pending); ``function_reversed`` row runs with pol high
+   * - 11
+     - DAC fed from the supply puts the supply at the input
+     - +16 mV code with the string across vdda: about 38 dB
+     - blocks psrr
+     - The DAC currents come from the bias, not the supply, through a long mirror (DIBL made its current follow vdda)
+     - ``psrr`` row over mismatch, at the +16 mV code found by a SAR search in the deck. Met at tt and ff_hot, 50.0 dB worst at ss_cold (pending, ``doc/attempts/psrr.rst``)
+   * - 12
+     - Bias start-up target equal to the row limit
+     - start-up at 20 us meets the row with no margin
+     - minor
+     - Target 10 us. ``startup`` gives 7.2 us at tt
+     - ``bias_startup`` row; the planted start-up fault
+   * - A1
+     - A trim found at start-up stops cancelling once the die warms
+     - reset at 27 C, 16 mV, then 85 C: the code cancels about 19 mV, and 2 mV is left beyond the loop's range
+     - blocks ripple in use
+     - Not fixed yet. The remedy is a trim that tracks the main gm over temperature, or a re-trim before each conversion
+     - pending: a ripple run at 125 C with the code found at -40 C, and the reverse
+   * - A2
+     - Drive-to-demodulator delay is in no measured figure
+     - ss_cold: 1 ns of extra chopper delay is 10.8 mdeg
+     - row can pass falsely
+     - ``blocks/phase_logic/timing.sp`` measures drive_out to chp skew for both edges with a 200 fF load. It is 159 ps at ss_cold on the falling edge, against 100 ps
+     - pending: the skew as a model parameter
+   * - A3
+     - Reversed polarity and drive_out never run on the real circuit
+     - phase_logic without pol in the reference select: positive feedback with pol high, and every row passes
+     - blocks function
+     - The bench filter's start, sign and phase come from drive_out through a tuned tank. ``convert_reversed`` runs the whole circuit with pol high from reset
+     - ``function_reversed`` row at tt; a pol toggle inside one run (pending)
+   * - A4
+     - The transconductor's own lag spread is not in the phase budget
+     - 35 mdeg at tt and 50 at ss_cold: 15 mdeg of phase error
+     - blocks phase_error
+     - Target: lag within 3 mdeg of typical at every corner. The block deck gives 14.0, 21.3 and 15.2 mdeg (tt, ss_cold, ff_hot), a 7.3 mdeg spread at ss_cold
+     - ``lag`` row prints every corner and temperature; spread check pending

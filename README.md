@@ -1,0 +1,80 @@
+# rosephase-readout
+
+rosephase-readout is a phase-domain delta-sigma readout for a thermal-diffusivity temperature sensor, built as SKY130 transistor-level IP for processor hotspots. A folded-cascode transconductor turns the electro-thermal filter's 30 kHz output into a current, a chopper (CH1) demodulates it with one of two reference phases into a two-stage Miller integrator, and a StrongARM comparator picks the reference for the next drive period. The filter's offset of up to 16 mV is removed without any auto-zero capacitor: a 6-bit SAR trim of an auxiliary transconductor runs at start-up, and a continuous ripple-reduction loop then drives the same auxiliary pair during conversion, so nothing that leaks when hot holds the correction.
+
+```
+          10k              transconductor                  integrator
+ filter --/\/\-- inp --+--[ NMOS pair ]--+-- CH1 --+-- vg --[ two-stage ]--+-- outp/outn --> comparator --> bitstream
+ model  --/\/\-- inn --+  folded cascode |         |        [ Miller OTA ]  |                 (StrongARM
+                       [ aux pair ]<-----+         +------- 28 pF ---------+                  + SR latch)
+                          ^                                                 |
+               trim DAC --+-- 1/75 ---+                                     | Csense 10 fF (+5.1 pF fast)
+               (6 bit, current         |                                    v
+                steering)              +--- ripple OTA + 70 pF <---- CH3 <--+
+ ref0, ref1 --> mux (bitstream xor pol, registered on drive_in) --> chopper drivers (CH1 and CH3)
+ drive_in ----> xor pol, gated by trim_done --> drive_out (heater)
+ clk, rst_n --> trim_sequencer (RTL, co-simulated) --> trim code, resets, fast mode, comparator strobe
+```
+
+## Results
+
+Every figure below comes from the CI run of `signoff run signoff/rosephase.toml` named in the last column, on the schematic (no block is drawn yet), unless it says otherwise. The limits are the specification's. Rows that are not met stand in `signoff/pending` with their reasons.
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up on a fresh machine with the tools of the `chip` image (ngspice 45 with d_cosim and Icarus, the `signoff` command, the SKY130 PDK under `$PDK_ROOT`):
+
+| Command | What it does |
+|---|---|
+| `make setup sim` | installs the Python packages, then runs the whole circuit at tt for 160 drive periods and writes `doc/convert_tt.png` (integrator output and bitstream) |
+| `make setup test` | installs the Python packages, then passes the tests: the sequencer's Icarus testbench and the measurement code's pytest tests |
+
+`make signoff` runs the whole sign-off and prints `signoff/pending`. The project needs the `signoff` command, which is the sign-off: only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, a run ends in `SIGNOFF OPEN` at best.
+
+One bench at one corner while designing: `signoff sim signoff/rosephase.toml BENCH --corner tt`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one leaf subcircuit a file (transconductor, trim_dac, integrator, ripple_loop, comparator, bias, phase_logic), the top level `readout.sp`, and the co-simulation wrapper of the sequencer |
+| `rtl/`, `tb/` | `trim_sequencer` in SystemVerilog, its d_cosim wrapper, and its Icarus testbench |
+| `benches/` | the signoff benches: plain ngspice decks, the filter model, and the generator of the opened loops for the stability bench |
+| `measure/` | the figures that the benches compute in Python (ripple, count error, residual offset) and the plot of a convert run |
+| `blocks/` | characterisation decks of each block, written for tt and run at another corner with `blocks/run_corner.sh blocks/BLOCK/DECK.sp ss` |
+| `signoff/` | the configuration, the locked limits (an unchanged copy), and `pending` |
+| `doc/` | design notes, the design review table, attempts at missed rows, and the results of the design-review make targets |
+| `tests/` | pytest tests, their cases, and the planted faults |
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| trim | whole readout from reset, ripple loop off, references held so CH1 stays static; the residual comes from the integrator slope before and after a 1 mV input step 3 us after trim_done | offset_mv, done_periods, trim_code, vg_cm_min, vg_cm_max |
+| ripple | whole readout, 16 mV, filter signal off, 80 periods; second difference of outp - outn at every CH1 edge in periods 72 to 80 | ripple_mv |
+| convert | whole readout, 16 mV, filter on, 160 periods; bits of periods 96 to 159 against 64 mu(phi) | count_error, power_mw |
+| convert_reversed | as convert with pol high from reset; the host's count is of bitstream xor pol | count_error |
+| lag, psrr | bias, transconductor with CH1 static, trim DAC at the code a SAR search in the deck finds for +16 mV, integrator held by a slow differential servo | lag_deg, psrr_db |
+| stability | loop gain of the integrator, its CMFB, the ripple OTA, its CMFB and the transconductor CMFB | five phase margins |
+| startup | bias from a 10 us supply ramp | start_us |
+
+The filter model is a bench element. A tank tuned to 30 kHz picks the fundamental out of drive_out, and its capacitor voltage and inductor current give sin and cos, which are mixed to the phase -s sqrt(pi f / D(T)) of the temperature. So the signal's start, sign and phase all come from the heater drive, and the 16 mV offset and the 10 kOhm per side are present from t = 0.
+
+The clock reaches the readout from a 1 ns source through 100 Ohm, and every other input through a kit buffer. The convert benches run with `reltol=2e-3`, and the others at ngspice's default.
+
+## Benchmark
+
+BENCHMARK_TABLE
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the sign-off (installed on the machine) |
+| ngspice 45 | every simulation, with d_cosim running Icarus for the sequencer |
+| Icarus Verilog 13 | the sequencer's testbench and its co-simulation |
+| Python 3 with NumPy, pytest, matplotlib | measurements, tests, plots |
+
+The thesis that the design starts from is "A Phase-Domain Readout for Thermal-Diffusivity Based Temperature Sensors" (T. Kaur, MSc thesis, Delft University of Technology, 2024), in particular sections 2.4 and 2.5 on offset and the ripple-reduction loop.
