@@ -46,7 +46,6 @@ trim-sweep: build
 mismatch-ripple: build
 	signoff sim $(SIGNOFF_CONFIG) ripple --corner tt --samples 20 > doc/mismatch_ripple.txt 2>&1; \
 	  echo "exit status $$?" >> doc/mismatch_ripple.txt
-	cp $(BUILD)/signoff/rosephase.sim.ripple/spec/values.csv doc/mismatch_ripple.csv
 
 ripple-hot: build
 	signoff sim $(SIGNOFF_CONFIG) ripple_hot --corner ff_hot > doc/ripple_hot.txt 2>&1; \

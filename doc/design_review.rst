@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - tt with 10 mV of ripple-OTA offset: about 29 mV pp
      - loses margin
      - Cfast 5.1 pF switched at the chopped node, plate tied to the summing-node level when off. Ripple-OTA gain is 54.5 dB, not the planned 60 dB (pending)
-     - ``ripple`` row at every corner; ``make mismatch-ripple`` (20 samples at tt, ``doc/mismatch_ripple.csv``)
+     - ``ripple`` row at every corner; ``make mismatch-ripple``: 1.4 to 14.4 mV pp over 20 samples at tt (``doc/mismatch_ripple.txt``)
    * - 4
      - Integrator leak survives the polarity halves
      - 125 C, 60 dB and 5 MOhm: 3.7 mdeg
@@ -48,7 +48,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - ff_hot: leakage walks them out of range in 0.2 to 0.3 s
      - blocks the main figure in use
      - Input common-mode loop that senses both summing nodes and can source or sink into each
-     - ``make ripple-hot`` (ripple loop alone at ff_hot for 100 ms, ``doc/ripple_hot.txt``); the model's leakage (pending)
+     - ``make ripple-hot``: the ripple loop alone at ff_hot for 100 ms held its summing nodes between 0.2667 and 0.2672 V, with no mismatch sample (``doc/ripple_hot.txt``); the model's leakage (pending)
    * - 7
      - Filter model gated by trim_done, so the trim never saw the offset
      - any corner, +16 mV: trim finds mid-scale

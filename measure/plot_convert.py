@@ -26,13 +26,18 @@ def main(argv):
         print(f"plot_convert: {error}", file=sys.stderr)
         return 1
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.5))
-    top.plot(time * 1e3, vdiff * 1e3, linewidth=0.6)
+    zoom = time > time[-1] - 8 * rm.PERIOD_S
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(8, 6.5))
+    top.plot(time * 1e3, vdiff * 1e3, linewidth=0.5)
     top.set_ylabel("outp - outn (mV)")
+    top.set_xlabel("time (ms)")
     top.grid(True, linewidth=0.3)
-    bottom.plot(time * 1e3, bitstream, linewidth=0.6, color="tab:red")
+    middle.plot(time[zoom] * 1e3, vdiff[zoom] * 1e3, linewidth=0.8)
+    middle.set_ylabel("outp - outn (mV)")
+    middle.grid(True, linewidth=0.3)
+    bottom.plot(time[zoom] * 1e3, bitstream[zoom], linewidth=0.8, color="tab:red")
     bottom.set_ylabel("bitstream (V)")
-    bottom.set_xlabel("time (ms)")
+    bottom.set_xlabel("time (ms), last 8 drive periods")
     bottom.grid(True, linewidth=0.3)
     figure.suptitle("Whole readout at tt, 16 mV filter offset (schematic)")
     figure.tight_layout()
