@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/rosephase.toml
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all build setup sim test logic-test signoff pending trim-sweep mismatch-ripple ripple-hot clean
+.PHONY: all build setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot clean
 
 all: build
 

@@ -107,5 +107,5 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - The transconductor's own lag spread is not in the phase budget
      - 35 mdeg at tt and 50 at ss_cold: 15 mdeg of phase error
      - blocks phase_error
-     - Target: lag within 3 mdeg of typical at every corner. The block deck gives 14.0, 21.3 and 15.2 mdeg (tt, ss_cold, ff_hot), a 7.3 mdeg spread at ss_cold
+     - Target: lag within 3 mdeg of typical at every corner. The lag bench gives 11.5 to 24.5 mdeg against 14.5 mdeg at tt and 27 C, a 10.1 mdeg spread at ss_cold and -40 C, so the case holds and is open
      - ``lag`` row prints every corner and temperature; spread check pending

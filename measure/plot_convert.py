@@ -1,4 +1,4 @@
-"""Plot of the integrator output and the bitstream from a convert run."""
+"""Plot of the integrator output and the bitstream from a convert run (doc/convert_tt.png is its output)."""
 
 import os
 import sys

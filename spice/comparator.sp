@@ -1,4 +1,4 @@
-* comparator: StrongARM latch with NAND SR latch
+* comparator: StrongARM latch with NOR SR latch
 
 .subckt comparator vdda vssa inp inn clk q qb
 

@@ -18,9 +18,38 @@ rosephase-readout is a phase-domain delta-sigma readout for a thermal-diffusivit
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/rosephase.toml` named in the last column, on the schematic (no block is drawn yet), unless it says otherwise. The limits are the specification's. Rows that are not met stand in `signoff/pending` with their reasons.
+Every figure in the first table comes from one run: `.ci/run` on a clean clone of commit 164749b on 2026-12-20, whose `signoff run` ended in SIGNOFF OPEN (every failing item is in `signoff/pending`). All figures are from the schematic, since no block is drawn yet. The limits are the specification's. Power at ss_cold and ff_hot is printed by the convert bench but judged at tt only, so it stands in parentheses.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 125 C) | Status |
+|---|---|---|---|---|---|
+| offset, -16 / 0 / +16 mV injected (mV) | within 1 | 0.278 / 0.261 / 0.258 | -0.329 / 0.230 / -0.155 | -0.120 / 0.319 / -0.530 | met |
+| offset_mismatch, 20 samples x 3 offsets (mV) | within 1 | -0.529 to 0.622 | | | met |
+| trim_time (drive periods) | at most 8 | 3.21 | 3.21 | 3.21 | met |
+| ripple, periods 72 to 80 (mV pp) | under 60 | 1.71 | 4.05 | 10.07 | met |
+| ripple_stretch (mV pp) | under 20 | 1.71 | 4.05 | 10.07 | met (stretch) |
+| lag at 30 kHz, at -40 / 27 / 125 C (deg) | under 0.15 | 0.0142 / 0.0145 / 0.0144 | 0.0245 / 0.0194 / 0.0180 | 0.0115 / 0.0119 / 0.0119 | met |
+| psrr, worst of 20 samples (dB) | at least 60 | 65.3 | 50.0 | 67.3 | missed at ss_cold (pending) |
+| power, heater excluded (mW) | at most 2.4 | 1.136 | (0.717) | (1.837) | met at tt |
+| function_typical, count error (counts) | within 3 | 0.30 (33 of 32.70) | | | met |
+| function, count error (counts) | within 3 | 0.30 | -0.13 (20 of 20.13) | 0.16 (51 of 50.84) | met |
+| function_reversed (project row), pol high (counts) | within 3 | 0.30 | | | met |
+| integrator phase margin, worst of three temperatures (deg) | at least 45 | 54.7 | 60.0 | 49.6 | met |
+| integrator CMFB phase margin (deg) | at least 45 | 70.3 | 76.4 | 63.3 | met |
+| ripple OTA phase margin (deg) | at least 45 | 110.7 | 116.0 | 109.5 | met |
+| ripple OTA CMFB phase margin (deg) | at least 45 | 94.5 | 95.9 | 94.0 | met |
+| transconductor CMFB phase margin (deg) | at least 45 | 77.3 | 78.5 | 76.0 | met |
+| bias start-up, from the start of the ramp (us) | at most 20 | 7.24 | 8.11 | 6.56 | met |
+| phase_error, model_agreement, logic and flow rows | | | | | not built (pending) |
+
+The planted start-up fault (`tests/faults/bias_startup_slip.patch`) is caught by `bias_startup` at every corner (60 us, the bias never starts).
+
+Design-review runs, each from its make target on the same design (schematic):
+
+| Run | Result |
+|---|---|
+| `make trim-sweep`, +15 to +17 mV in 0.25 mV steps | residual -0.41 to +0.35 mV at ss_cold and -0.53 to +0.52 mV at ff_hot |
+| `make mismatch-ripple`, 20 samples at tt | 1.4 to 14.4 mV pp |
+| `make ripple-hot`, ripple loop alone at ff_hot for 100 ms | summing nodes held between 0.2667 and 0.2672 V |
 
 ## Using it
 
@@ -66,7 +95,12 @@ The clock reaches the readout from a 1 ns source through 100 Ohm, and every othe
 
 ## Benchmark
 
-BENCHMARK_TABLE
+| What | Figure | How it was measured |
+|---|---|---|
+| whole-circuit deck at tt, seconds per drive period | 3.6 s | `signoff sim signoff/rosephase.toml convert --corner tt`: 572 s for 160 periods, one core, with reltol 2e-3 |
+| the same under the full CI load | about 7 s | the convert runs took about 20 minutes each inside the CI run, sharing 8 cores with the other benches |
+| CI wall time | 25 min 22 s | `.ci/run` on a clean clone, 8 cores (144 CPU minutes) |
+| longest single bench | convert, 9.5 min alone at tt | the same `signoff sim` run |
 
 ## Tools
 
