@@ -99,7 +99,7 @@ The clock reaches the readout from a 1 ns source through 100 Ohm, and every othe
 |---|---|---|
 | whole-circuit deck at tt, seconds per drive period | 3.6 s | `signoff sim signoff/rosephase.toml convert --corner tt`: 572 s for 160 periods, one core, with reltol 2e-3 |
 | the same under the full CI load | about 7 s | the convert runs took about 20 minutes each inside the CI run, sharing 8 cores with the other benches |
-| CI wall time | 19 min 37 s and 25 min 22 s | `.ci/run` on two clean clones, 8 cores (the first shared the machine with the mismatch ripple run) |
+| CI wall time | 19 min 37 s (final run) and 25 min 22 s | `.ci/run` on two clean clones, 8 cores (the longer one shared the machine with two profiling runs of ngspice) |
 | longest single bench | convert, 9.5 min alone at tt | the same `signoff sim` run |
 
 ## Tools
