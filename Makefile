@@ -38,17 +38,22 @@ TRIM_SWEEP_MV := 15,15.25,15.5,15.75,16,16.25,16.5,16.75,17
 
 trim-sweep: build
 	for corner in ss_cold ff_hot; do \
+	  rm -f $(BUILD)/signoff/rosephase.sim.trim/spec/values.csv; \
+	  echo "# written by make trim-sweep" > doc/trim_sweep_$$corner.txt; \
 	  signoff sim $(SIGNOFF_CONFIG) trim --corner $$corner --samples 0 --at vos_mv=$(TRIM_SWEEP_MV) \
-	    > doc/trim_sweep_$$corner.txt 2>&1; echo "exit status $$?" >> doc/trim_sweep_$$corner.txt; \
-	  cp $(BUILD)/signoff/rosephase.sim.trim/spec/values.csv doc/trim_sweep_$$corner.csv; \
+	    >> doc/trim_sweep_$$corner.txt 2>&1; echo "exit status $$?" >> doc/trim_sweep_$$corner.txt; \
+	  echo "# written by make trim-sweep" > doc/trim_sweep_$$corner.csv; \
+	  cat $(BUILD)/signoff/rosephase.sim.trim/spec/values.csv >> doc/trim_sweep_$$corner.csv; \
 	done
 
 mismatch-ripple: build
-	signoff sim $(SIGNOFF_CONFIG) ripple --corner tt --samples 20 > doc/mismatch_ripple.txt 2>&1; \
+	echo "# written by make mismatch-ripple" > doc/mismatch_ripple.txt
+	signoff sim $(SIGNOFF_CONFIG) ripple --corner tt --samples 20 >> doc/mismatch_ripple.txt 2>&1; \
 	  echo "exit status $$?" >> doc/mismatch_ripple.txt
 
 ripple-hot: build
-	signoff sim $(SIGNOFF_CONFIG) ripple_hot --corner ff_hot > doc/ripple_hot.txt 2>&1; \
+	echo "# written by make ripple-hot" > doc/ripple_hot.txt
+	signoff sim $(SIGNOFF_CONFIG) ripple_hot --corner ff_hot >> doc/ripple_hot.txt 2>&1; \
 	  echo "exit status $$?" >> doc/ripple_hot.txt
 
 clean:
