@@ -18,7 +18,7 @@ rosephase-readout is a phase-domain delta-sigma readout for a thermal-diffusivit
 
 ## Results
 
-Every figure in the first table comes from `.ci/run` on a clean clone of commit 10845e3 on 2026-12-20, whose `signoff run` ended in SIGNOFF OPEN (an earlier clean-clone run of commit 164749b gave the same figures) (every failing item is in `signoff/pending`). All figures are from the schematic, since no block is drawn yet. The limits are the specification's. Power at ss_cold and ff_hot is printed by the convert bench but judged at tt only, so it stands in parentheses.
+Every figure in the first table comes from `.ci/run` on a clean clone of commit 6a12601 on 2026-12-20, whose `signoff run` ended in SIGNOFF OPEN (earlier clean-clone runs of commits 164749b and 10845e3 gave the same figures) (every failing item is in `signoff/pending`). All figures are from the schematic, since no block is drawn yet. The limits are the specification's. Power at ss_cold and ff_hot is printed by the convert bench but judged at tt only, so it stands in parentheses.
 
 | Row | Limit | tt | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 125 C) | Status |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The clock reaches the readout from a 1 ns source through 100 Ohm, and every othe
 |---|---|---|
 | whole-circuit deck at tt, seconds per drive period | 3.6 s | `signoff sim signoff/rosephase.toml convert --corner tt`: 572 s for 160 periods, one core, with reltol 2e-3 |
 | the same under the full CI load | about 7 s | the convert runs took about 20 minutes each inside the CI run, sharing 8 cores with the other benches |
-| CI wall time | 19 min 37 s (final run) and 25 min 22 s | `.ci/run` on two clean clones, 8 cores (the longer one shared the machine with two profiling runs of ngspice) |
+| CI wall time | 19 min 37 s to 25 min 22 s, 20 min 37 s in the final run | `.ci/run` on three clean clones, 8 cores (the longest shared the machine with two profiling runs of ngspice) |
 | longest single bench | convert, 9.5 min alone at tt | the same `signoff sim` run |
 
 ## Tools
