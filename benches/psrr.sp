@@ -8,7 +8,8 @@ set num_threads=1
 .include ac_trim.inc
 
 * input path
-ac dec 20 1 500k
+* The sweep starts at 0.5 Hz so that 500 kHz falls on the grid of 20 points a decade.
+ac dec 20 0.5 500k
 let input_gain = mag((i(vmp) - i(vmn)) / (v(sp) - v(sn)))
 set input_plot = $curplot
 
@@ -16,9 +17,9 @@ set input_plot = $curplot
 alter vinp acmag = 0
 alter vinn acmag = 0
 alter vsupply acmag = 1
-ac dec 20 1 500k
+ac dec 20 0.5 500k
 let supply_gain = mag(i(vmp) - i(vmn))
 let rejection = db({$input_plot}.input_gain / supply_gain)
-meas ac psrr_db min rejection from=1 to=500k
+meas ac psrr_db min rejection from=0.5 to=500k
 .endc
 .end
