@@ -3,12 +3,12 @@ SIGNOFF_CONFIG := signoff/rosephase.toml
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all build setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot clean
+.PHONY: all build setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners clean
 
 all: build
 
 setup:
-	$(PYTHON) -m pip install --quiet pytest matplotlib
+	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
 
 include rtl/Makefile.inc
 
@@ -55,6 +55,11 @@ ripple-hot: build
 	echo "# written by make ripple-hot" > doc/ripple_hot.txt
 	signoff sim $(SIGNOFF_CONFIG) ripple_hot --corner ff_hot >> doc/ripple_hot.txt 2>&1; \
 	  echo "exit status $$?" >> doc/ripple_hot.txt
+
+# Each block's short decks at the crossed corners, and the benches with rows at the locked
+# corners with the other end of the supply range.
+crossed-corners: build
+	$(PYTHON) blocks/crossed_corners.py --out doc/crossed_corners.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -40,6 +40,15 @@ OPENINGS = [
             ("xp8", "gate", "cmfb", "cmg"),
         ],
     },
+    {
+        "leaf": "ripple_loop",
+        "name": "ripple_loop_sum_open",
+        "ports": "vdda vssa outp outn chp chn fast fastb rst rstb ripp ripn ib sp sn sref vc sgp sgn",
+        "rewire": [
+            ("xpsa", "gate", "sp", "sgp"),
+            ("xpsb", "gate", "sn", "sgn"),
+        ],
+    },
 ]
 
 COMMENT = re.compile(r"(^|\s)[$;]")

@@ -1,4 +1,4 @@
-* stability: loop gains of the integrator, ripple-loop OTA and transconductor CMFB
+* stability: loop gains of the integrator, ripple-loop OTA, summing-node common mode and transconductor CMFB
 .include ../build/stability/open_loops.inc
 
 * supply, bias and static controls
@@ -69,6 +69,24 @@ lrip_bc rip_cmfb rip_cmg 1e6
 crip_bc rip_cmg rip_acc 1m
 vrip_acc rip_acc 0 dc 0 ac 0
 
+* Ripple loop in slow mode with the summing-node common-mode loop opened at its sense
+* gates. The differential DC path is a pair of nA/V currents, equal and opposite, so
+* it leaves the summing nodes' common mode to the loop under test.
+xbias_sum vdda 0 sum_gm_ib sum_int_ib sum_ib sum_dac_ib bias
+rsum_gm sum_gm_ib 0 50k
+rsum_int sum_int_ib 0 50k
+rsum_dac sum_dac_ib 0 50k
+xrsum vdda 0 sum_outp sum_outn hi lo lo hi lo hi sum_ripp sum_ripn sum_ib sum_sp sum_sn sum_sref sum_vc sum_gp sum_gn ripple_loop_sum_open
+vsum_outp sum_outp 0 {vdd/2}
+vsum_outn sum_outn 0 {vdd/2}
+gsum_p 0 sum_sp sum_ripn sum_ripp 1n
+gsum_n 0 sum_sn sum_ripp sum_ripn 1n
+lsum_p sum_sp sum_gp 1e15
+lsum_n sum_sn sum_gn 1e15
+csum_p sum_gp sum_acc 1
+csum_n sum_gn sum_acc 1
+vsum_acc sum_acc 0 dc 0 ac 0
+
 * Transconductor with CH1 straight. Both virtual grounds are driven together through
 * 1 F, so the CMFB sets their DC level and the AC source their common mode. The load
 * side (28 pF to a held integrator output plus 1 pF of input per side) is applied in
@@ -89,6 +107,7 @@ vgm_drive gm_drive 0 dc 0 ac 0
 set num_threads=1
 save int_vgp int_vgn int_gp int_gn int_cmfb int_cmg
 save rip_sp rip_sn rip_gp rip_gn rip_cmfb rip_cmg
+save sum_sp sum_sn sum_gp
 save gm_vcm vgm_sensep#branch vgm_sensen#branch
 
 * integrator differential
@@ -136,8 +155,20 @@ meas ac ripple_ota_cm_phase_deg find phase at=ripple_ota_cm_ugf_hz
 let margin = 180+ripple_ota_cm_phase_deg
 echo "ripple_ota_cm_pm_deg = $&margin"
 
-* transconductor common mode against 2 x 29 pF
+* summing-node common mode
 alter vrip_acc ac=0
+alter vsum_acc ac=1
+ac dec 20 1m 10meg
+let loop = -0.5*(v(sum_sp)+v(sum_sn))/v(sum_gp)
+let phase = 180/pi*cph(loop)
+let gain = mag(loop)
+meas ac ripple_sum_cm_ugf_hz when gain=1 fall=1
+meas ac ripple_sum_cm_phase_deg find phase at=ripple_sum_cm_ugf_hz
+let margin = 180+ripple_sum_cm_phase_deg
+echo "ripple_sum_cm_pm_deg = $&margin"
+
+* transconductor common mode against 2 x 29 pF
+alter vsum_acc ac=0
 alter vgm_drive ac=1
 ac dec 40 1k 1g
 let admittance = -(i(vgm_sensep)+i(vgm_sensen))/v(gm_vcm)

@@ -7,9 +7,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import readout_measure as rm  # noqa: E402
 
-# bench timing, shared with benches/stimulus.inc
+# bench timing, shared with benches/readout_bench.inc
 FIRST_EDGE_S = 10e-6
 RESET_RELEASE_S = 4e-6
+
+# linear range of the integrator output, differential (0.5 V a side at ss_cold)
+INTEGRATOR_SWING_V = 1.0
 
 
 def environment(name):
@@ -35,7 +38,7 @@ def ripple():
     edges = rm.crossings(time, rm.column(data, "chp"), half_supply())
     start = FIRST_EDGE_S + 72 * rm.PERIOD_S
     stop = FIRST_EDGE_S + 80 * rm.PERIOD_S
-    value = rm.ripple_pp(time, vdiff, edges, start, stop)
+    value = rm.ripple_pp(time, vdiff, edges, start, stop, INTEGRATOR_SWING_V)
     print(f"ripple_mv = {value * 1e3:.4f}")
 
 

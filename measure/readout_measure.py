@@ -81,13 +81,39 @@ def sample(time, value, at):
 
 # ripple
 
-def ripple_pp(time, vdiff, edge_times, start, stop):
+def check_chopper_edges(edge_times, start, stop, tolerance_deg=5.0):
+    """Fail unless the chopper edges in [start, stop] are spaced as the references allow.
+
+    Each reference toggles every half period, and a change of reference between
+    periods moves one edge by 45 deg, so every gap is 135, 180 or 225 deg.
+    """
+    edges = np.asarray(edge_times, dtype=float)
+    window = edges[(edges >= start) & (edges <= stop)]
+    if len(window) < 2:
+        raise MeasureError(f"only {len(window)} chopper edges between {start:g} s and {stop:g} s")
+    longest = 225.0 + tolerance_deg
+    if (window[0] - start) / PERIOD_S * 360.0 > longest or (stop - window[-1]) / PERIOD_S * 360.0 > longest:
+        raise MeasureError("chopper edges missing at the ends of the ripple window")
+    gaps = np.diff(window) / PERIOD_S * 360.0
+    allowed = np.array([135.0, 180.0, 225.0])
+    off = np.min(np.abs(gaps[:, None] - allowed[None, :]), axis=1)
+    if np.any(off > tolerance_deg):
+        worst = gaps[int(np.argmax(off))]
+        raise MeasureError(f"irregular chopper edges: a gap of {worst:.1f} deg in the ripple window")
+
+
+def ripple_pp(time, vdiff, edge_times, start, stop, swing):
     """Largest second difference of vdiff sampled at the chopper edges in [start, stop].
 
     A triangle of p-p amplitude A sampled at its corners gives exactly A, and a
-    linear drift cancels.
+    linear drift cancels. An output held at a rail also has no second difference,
+    so the figure fails when vdiff leaves plus or minus swing in the window.
     """
     edges = np.asarray(edge_times, dtype=float)
+    check_chopper_edges(edges, start, stop)
+    pick = (time >= start) & (time <= stop)
+    if np.any(np.abs(vdiff[pick]) > swing):
+        raise MeasureError(f"integrator output beyond {swing} V between {start:g} s and {stop:g} s")
     x = sample(time, vdiff, edges)
     inner = [n for n in range(1, len(edges) - 1) if start <= edges[n] <= stop]
     if len(inner) < 2:

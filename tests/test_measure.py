@@ -27,7 +27,7 @@ def test_ripple_of_triangle_is_its_peak_to_peak():
     time = np.linspace(0, 10e-3, 200001)
     vdiff = triangle(time, rm.PERIOD_S, 0.040, drift=3.0)
     edges = np.arange(1, 599) * rm.PERIOD_S / 2
-    value = rm.ripple_pp(time, vdiff, edges, 1e-3, 9e-3)
+    value = rm.ripple_pp(time, vdiff, edges, 1e-3, 9e-3, 1.0)
     assert value == pytest.approx(0.040, rel=0.01)
 
 
@@ -37,14 +37,50 @@ def test_ripple_picks_worst_wherever_it_sits():
     small, large = 0.010, 0.050
     early = np.where(time < 5e-3, triangle(time, rm.PERIOD_S, large), triangle(time, rm.PERIOD_S, small))
     late = np.where(time < 5e-3, triangle(time, rm.PERIOD_S, small), triangle(time, rm.PERIOD_S, large))
-    assert rm.ripple_pp(time, early, edges, 1e-3, 9e-3) == pytest.approx(large, rel=0.02)
-    assert rm.ripple_pp(time, late, edges, 1e-3, 9e-3) == pytest.approx(large, rel=0.02)
+    assert rm.ripple_pp(time, early, edges, 1e-3, 9e-3, 1.0) == pytest.approx(large, rel=0.02)
+    assert rm.ripple_pp(time, late, edges, 1e-3, 9e-3, 1.0) == pytest.approx(large, rel=0.02)
 
 
 def test_ripple_needs_edges_in_window():
     time = np.linspace(0, 1e-3, 1001)
     with pytest.raises(rm.MeasureError):
-        rm.ripple_pp(time, time * 0, [1e-4, 2e-4], 5e-4, 6e-4)
+        rm.ripple_pp(time, time * 0, [1e-4, 2e-4], 5e-4, 6e-4, 1.0)
+
+
+def test_ripple_fails_on_railed_integrator():
+    # outp at the rail and outn at ground: no second difference, but no loop either
+    time = np.linspace(0, 10e-3, 200001)
+    edges = np.arange(1, 599) * rm.PERIOD_S / 2
+    railed = 1.75 + 0.001 * triangle(time, rm.PERIOD_S, 0.001)
+    with pytest.raises(rm.MeasureError, match="beyond"):
+        rm.ripple_pp(time, railed, edges, 1e-3, 9e-3, 1.0)
+    with pytest.raises(rm.MeasureError, match="beyond"):
+        rm.ripple_pp(time, -railed, edges, 1e-3, 9e-3, 1.0)
+
+
+def test_ripple_accepts_reference_switches():
+    # periods alternating between the two references: gaps of 135, 180 and 225 deg
+    starts = np.arange(0, 300) * rm.PERIOD_S
+    lag = np.where(np.arange(300) % 2 == 0, 112.5, 157.5) / 360 * rm.PERIOD_S
+    edges = np.sort(np.concatenate([starts + lag, starts + lag + rm.PERIOD_S / 2]))
+    time = np.linspace(0, 10e-3, 200001)
+    vdiff = triangle(time, rm.PERIOD_S, 0.020)
+    assert rm.ripple_pp(time, vdiff, edges, 1e-3, 9e-3, 1.0) > 0
+
+
+@pytest.mark.parametrize("damage", ["missing", "glitch", "missing_at_end"])
+def test_ripple_fails_on_irregular_edges(damage):
+    time = np.linspace(0, 10e-3, 200001)
+    edges = list(np.arange(1, 599) * rm.PERIOD_S / 2)
+    if damage == "missing":
+        del edges[200]
+    elif damage == "glitch":
+        edges.insert(200, edges[199] + 0.2e-6)
+    else:
+        edges = [edge for edge in edges if edge < 8.5e-3]
+    vdiff = triangle(time, rm.PERIOD_S, 0.020)
+    with pytest.raises(rm.MeasureError, match="edges"):
+        rm.ripple_pp(time, vdiff, np.array(edges), 1e-3, 9e-3, 1.0)
 
 
 def test_crossings_by_edge():
