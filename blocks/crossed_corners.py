@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs each block's short decks at the crossed corners and writes what they print, failures too."""
+"""Runs block decks at a corner of the locked ones or at the crossed corners, and writes what they print."""
 
 import argparse
 import os
@@ -12,6 +12,12 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined")
 
 # name, transistors, resistors, capacitors, temperature, supply
+CORNERS = [
+    ("tt", "tt", "nom", "nom", 27, 1.8),
+    ("ss_cold", "ss", "high", "high", -40, 1.62),
+    ("ff_hot", "ff", "low", "low", 125, 1.98),
+]
+
 CROSSINGS = [
     ("ss_cold_high_supply", "ss", "high", "high", -40, 1.98),
     ("ff_hot_low_supply", "ff", "low", "low", 125, 1.62),
@@ -49,7 +55,7 @@ class CrossingError(Exception):
 
 def model_header(process, res, cap):
     """Model includes for one combination, as the kit's own corner sections write them."""
-    rescap = f"res_{res}__cap_{cap}"
+    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
     lines = [
         ".param MC_MM_SWITCH=0",
         ".param MC_PR_SWITCH=0",
@@ -107,7 +113,7 @@ def figures(log):
 
 def run_deck(deck, crossing, work):
     name, process, res, cap, temp, supply = crossing
-    path = os.path.join(ROOT, deck)
+    path = deck if os.path.isabs(deck) else os.path.join(ROOT, deck)
     if not os.path.isfile(path):
         return False, [f"missing deck {deck}"]
     with open(path) as handle:
@@ -118,7 +124,7 @@ def run_deck(deck, crossing, work):
         return False, [f"{deck}: {error}"]
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
-    base = deck.replace("blocks/", "").replace("/", "_").replace(".sp", "")
+    base = os.path.relpath(path, os.path.join(ROOT, "blocks")).replace("/", "_").replace(".sp", "")
     copy = os.path.join(folder, base + ".sp")
     with open(copy, "w") as handle:
         handle.write(body)
@@ -152,12 +158,29 @@ def run_signoff(corner, supply, bench):
     return result.returncode == 0 and not missed, [" ".join(command)] + lines
 
 
+def run_one(deck, corner, work):
+    """One deck at one locked corner, its figures on standard output."""
+    names = {"ss": "ss_cold", "ff": "ff_hot"}
+    chosen = [entry for entry in CORNERS if entry[0] == names.get(corner, corner)]
+    if not chosen:
+        print(f"unknown corner {corner}", file=sys.stderr)
+        return 2
+    ok, lines = run_deck(deck, chosen[0], work)
+    print("\n".join(lines))
+    return 0 if ok else 1
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "crossed_corners.txt"))
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "crossed"))
     parser.add_argument("--decks-only", action="store_true", help="skip the signoff benches")
+    parser.add_argument("--deck", help="run this deck alone at --corner")
+    parser.add_argument("--corner", default="tt", help="tt, ss_cold (ss) or ff_hot (ff), with --deck")
     args = parser.parse_args()
+
+    if args.deck:
+        return run_one(args.deck, args.corner, args.work)
 
     report = ["# written by blocks/crossed_corners.py (make crossed-corners); schematic"]
     failed = 0

@@ -30,6 +30,12 @@ A fixed half-LSB offset does not make the SAR round
 DAC current followed the supply
   With the current-steering DAC the psrr row still missed. At the +16 mV code the aux difference moved 37.8 mV per volt of supply, 13 %/V of the DAC current, because the NMOS input mirror runs in weak inversion with its drain on the PMOS reference diode, which follows vdda, and DIBL sets its current. The mirror is now L = 8 um (16.1 mV/V on the same sample), and a 0.8 pF MIM holds the reference gate to vdda at high frequency. The rest of the miss, at ss_cold, is in the transconductor (``doc/attempts/psrr.rst``).
 
+Self-cascode DAC mirror still followed vdda
+  A self-cascoded NMOS input mirror (upper device 16 times the W/L of the lower) left the lower drains at 68 to 117 mV. The lower devices were in triode, so the upper device's DIBL still moved the copy by 2 %/V. A 10 kOhm resistor now sets the cascode gates 0.1 V above the mirror gates. The lower drains sit near 0.2 V, and the copy moves 0.3 to 0.5 %/V.
+
+DAC reference and unit sources saw different drain voltages
+  The PMOS reference diode's drain was at its gate, while the unit sources' drains sat one switch V_SG below vdda, so their ratio changed with vdda. The reference now closes through a copy of an on switch (gate at vssa), and every steering switch is one unit per source unit, so all drains sit at the same voltage. At ff and 1.98 V the copy leaves saturation, which costs about 0.1 % of the unit current.
+
 Integrator
 ----------
 
@@ -53,6 +59,18 @@ Ripple OTA gain below 60 dB
 
 Bias, comparator and logic
 --------------------------
+
+Bias start-up stayed on at high supply when cold
+  At -40 C and 1.98 V the start-up node sat at 0.61 to 0.66 V, because the detector (w=2 l=1 on vbn) sank no more than the pull-up supplied. The pull-down kept adding current to the core, and the bias current rose 29 % from 1.62 to 1.98 V at ss. The detector is now w=10 l=0.5, about ten times the pull-up, and the start-up node stays under 20 mV at every corner once the core runs.
+
+Bias outputs followed the supply
+  The core and output mirrors were single L = 1 devices whose drains moved with vdda, so the outputs moved 17 %/V at tt and 78 %/V at ss_cold. The core now has low-voltage PMOS cascodes in both branches and an NMOS cascode on the K device, the cascode gates sit one V_GS plus a resistor drop from their rails, and every output is cascoded. ``blocks/bias/supply.sp`` gives 0.32 to 0.56 %/V for every output at tt, ss and ff.
+
+NMOS cascode gate left unfed
+  In the first cascoded core the PMOS that feeds the NMOS cascode diode had its drain on a spare node. vbnc stayed at 0 V and the core ran on the start-up pull-down alone. A DC sweep of the bias caught it, since the output then followed the supply. The feed now ends on vbnc.
+
+Trim step rose with absolute temperature
+  The DAC unit current and the tail both came from the constant-gm core, while the main pair's gm stays flat, so the input-referred step rose 38 % from -40 to 125 C, and a code found cold read about 7 mV off at 125 C. ib_dac is now one core unit plus V_GS / R, with the diode nearly starved when cold so that the current bends down at -40 C against the aux pair's extra gain there. ``blocks/transconductor/trim.sp`` gives a step spread of 1.5 to 2.4 % (``doc/attempts/retrim_over_temperature.rst``).
 
 ``mult`` does not multiply a kit device
   In the kit's models ``mult=`` scales only the mismatch term. Devices meant to be multiplied carry ``m=N``, and ``mult=N`` as well where the mismatch of N units must average.

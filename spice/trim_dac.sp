@@ -2,13 +2,20 @@
 
 .subckt trim_dac vdda vssa d0 d1 d2 d3 d4 d5 trimmed ripp ripn auxp auxn ib
 
-* bias from ib
-xnb ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 uA diode, two 5 uA units
-* In weak inversion the mirror's current follows its drain through DIBL, and its drain
-* follows vdda, so it is long: L = 2 gave 13 %/V of DAC current, L = 8 gives 5 %/V.
-xnm pref ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 uA into the PMOS reference, long against DIBL
+* reference from ib
+* Low-voltage cascode: the resistor sets the cascode gates 0.1 V above the mirror
+* gates, so both lower drains sit near 0.2 V and the copy into pref does not follow vdda.
+xrsh ib ng vssa sky130_fd_pr__res_high_po w=0.35 l=9.6 $ 10 kOhm, 0.1 V at 10 uA
+xnb nb ng vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 uA, two 5 uA units
+xnbc ng ib nb vssa sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ input cascode
+xnm nm ng vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matched to xnb
+xnmc pref ib nm vssa sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matched to xnbc
 xcref vdda pref sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, holds the sources' gate to vdda at high frequency
-xpref pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 m=40 mult=40 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 40 units of 0.25 uA, long L so the units match in strong inversion
+
+* The reference diode closes through a copy of an on switch (gate at vssa), so its drain
+* sits where the unit sources' drains sit and both move with vdda alike.
+xpref rsw pref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 m=40 mult=40 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 40 units of 0.25 uA, long L so the units match in strong inversion
+xrep pref vssa rsw vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=40 mult=40 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 40 switch units at the switches' current density
 
 * Each bit steers 2^k units to auxp when set and to auxn when clear, so
 * auxp - auxn = (2 code - 63) R Iu and the half-LSB offset comes with the structure.
@@ -23,22 +30,22 @@ xs5 src5 pref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 m=32 mult=32 as=0.58 ad=
 * high. The search then compares half an LSB below the level that is kept, so the
 * kept residual is rounded to within half an LSB instead of truncated.
 xsh srch pref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 m=1 mult=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit, the unit device at twice its length
-xph auxp trimmedb srch vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp0
-xnh auxn trimmed srch vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp0
+xph auxp trimmedb srch vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ half a switch unit
+xnh auxn trimmed srch vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ matched to xph
 
-* steering pairs
-xp0 auxp db0 src0 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ in series with a current source, so its resistance does not matter
-xn0 auxn d0 src0 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to xp0
-xp1 auxp db1 src1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp0
-xn1 auxn d1 src1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp0
-xp2 auxp db2 src2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp0
-xn2 auxn d2 src2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp0
-xp3 auxp db3 src3 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp0
-xn3 auxn d3 src3 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp0
-xp4 auxp db4 src4 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wider for 4 uA
-xn4 auxn d4 src4 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to xp4
-xp5 auxp db5 src5 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wider for 8 uA
-xn5 auxn d5 src5 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xp5
+* steering pairs, one switch unit per source unit
+xp0 auxp db0 src0 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=1 mult=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 switch unit
+xn0 auxn d0 src0 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=1 mult=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 switch unit
+xp1 auxp db1 src1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 switch units
+xn1 auxn d1 src1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 switch units
+xp2 auxp db2 src2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 switch units
+xn2 auxn d2 src2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 switch units
+xp3 auxp db3 src3 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=8 mult=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 switch units
+xn3 auxn d3 src3 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=8 mult=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 switch units
+xp4 auxp db4 src4 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=16 mult=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 switch units
+xn4 auxn d4 src4 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=16 mult=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 switch units
+xp5 auxp db5 src5 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=32 mult=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 32 switch units
+xn5 auxn d5 src5 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=32 mult=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 32 switch units
 
 * code complements
 xi0p db0 d0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum inverter

@@ -1,5 +1,6 @@
-input-referred trim range and step, trim_dac driving the aux pair
+input-referred trim range, step and drift over temperature, on the real bias
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../spice/bias.sp
 .include ../../spice/transconductor.sp
 .include ../../spice/trim_dac.sp
 .param vsup=1.8
@@ -8,103 +9,161 @@ input-referred trim range and step, trim_dac driving the aux pair
 .csparam vsup={vsup}
 
 vdd vdda 0 {vsup}
-ibias vdda ib 10u
-ibias2 vdda ibd 10u
+xbias vdda 0 ib_gm ib_int ib_rip ib_dac bias
+xlint ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xlrip ib_rip ib_rip 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 mult=4 m=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
 vchp chp 0 {vsup}
 vchn chn 0 0
 vinp inp 0 {vsup/2}
 vinn inn 0 {vsup/2}
 vripp ripp 0 {vsup/2}
 vripn ripn 0 {vsup/2}
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 0
+ed0 d0 0 vdda 0 0
+ed1 d1 0 vdda 0 0
+ed2 d2 0 vdda 0 0
+ed3 d3 0 vdda 0 0
+ed4 d4 0 vdda 0 0
+ed5 d5 0 vdda 0 0
 
+* vgp and vgn meet at a floating node, so the CMFB sets it and the ammeters read the differential current
 vsensep vgp vcm 0
 vsensen vgn vcm 0
-xgm vdda 0 inp inn auxp auxn chp chn vgp vgn ib transconductor
-xdac vdda 0 d0 d1 d2 d3 d4 d5 vdda ripp ripn auxp auxn ibd trim_dac
+xgm vdda 0 inp inn auxp auxn chp chn vgp vgn ib_gm transconductor
+xdac vdda 0 d0 d1 d2 d3 d4 d5 vdda ripp ripn auxp auxn ib_dac trim_dac
 
 .control
-let vnull = vector(64)
-let step = vector(63)
-let hold = vector(2)
-let tailroom = vector(2)
-let code = 0
-let k = 0
-let rest = 0
-let bit = 0
-let b = 0
-let lvl = 0
+let temps = vector(3)
+let temps[0] = -40
+let temps[1] = 27
+let temps[2] = 125
+let vnull = vector(192)
+let gm = vector(3)
+let lsb = vector(3)
+let span = vector(3)
+let minstep = vector(3)
+let maxstep = vector(3)
+let range = vector(3)
+let plus = 0
+let base = 0
 let mid = $&vsup/2
-
-* main gm at mid-scale code 31
 let lo = $&vsup/2 - 0.0005
 let hi = $&vsup/2 + 0.0005
-alter vd0 dc = $&vsup
-alter vd1 dc = $&vsup
-alter vd2 dc = $&vsup
-alter vd3 dc = $&vsup
-alter vd4 dc = $&vsup
-alter vinp dc = $&hi
-alter vinn dc = $&lo
-op
-let hold[0] = i(vsensep) - i(vsensen)
-alter vinp dc = $&lo
-alter vinn dc = $&hi
-op
-let hold[1] = (hold[0] - (i(vsensep) - i(vsensen)))/2e-3
-alter vinp dc = $&mid
-alter vinn dc = $&mid
+let ripmid = $&vsup/2
+let riphi = $&vsup/2 + 0.5
+let riplo = $&vsup/2 - 0.5
+let t = 0
+while t < 3
+  let temp_now = temps[t]
+  option temp = $&temp_now
 
-* null offset at every code
-while code < 64
+  * main gm at code 31
+  let code = 31
   let rest = code
   let bit = 0
   while bit < 6
     let b = rest - 2*floor(rest/2)
     let rest = floor(rest/2)
-    let lvl = b*vsup
-    alter vd{$&bit} dc = $&lvl
+    alter ed{$&bit} gain = $&b
     let bit = bit + 1
   end
+  alter vinp dc = $&hi
+  alter vinn dc = $&lo
   op
-  let vnull[code] = -(i(vsensep) - i(vsensen))/hold[1]
-  if code = 0
-    let tailroom[0] = vsup - v(xgm.auxsb)
+  let plus = i(vsensep) - i(vsensen)
+  alter vinp dc = $&lo
+  alter vinn dc = $&hi
+  op
+  let gm[t] = (plus - (i(vsensep) - i(vsensen)))/2e-3
+  alter vinp dc = $&mid
+  alter vinn dc = $&mid
+
+  * ripple-loop range, 1 V differential at ripp - ripn
+  op
+  let base = -(i(vsensep) - i(vsensen))/gm[t]
+  alter vripp dc = $&riphi
+  alter vripn dc = $&riplo
+  op
+  let range[t] = abs(-(i(vsensep) - i(vsensen))/gm[t] - base)
+  alter vripp dc = $&ripmid
+  alter vripn dc = $&ripmid
+
+  * null offset at every code
+  let code = 0
+  while code < 64
+    let rest = code
+    let bit = 0
+    while bit < 6
+      let b = rest - 2*floor(rest/2)
+      let rest = floor(rest/2)
+      alter ed{$&bit} gain = $&b
+      let bit = bit + 1
+    end
+    op
+    let vnull[64*t + code] = -(i(vsensep) - i(vsensen))/gm[t]
+    let code = code + 1
   end
-  if code = 63
-    let tailroom[1] = vsup - v(xgm.auxsa)
+  let first = 64*t
+  let final = 64*t + 63
+  let span[t] = (vnull[final] - vnull[first])/2
+  let lsb[t] = (vnull[final] - vnull[first])/63
+  let minstep[t] = 1
+  let maxstep[t] = -1
+  let k = first
+  while k < final
+    let minstep[t] = min(minstep[t], vnull[k+1] - vnull[k])
+    let maxstep[t] = max(maxstep[t], vnull[k+1] - vnull[k])
+    let k = k + 1
+  end
+  let t = t + 1
+end
+
+* the code nearest +16 mV at each end, carried to the other
+let cold = 0
+let hot = 0
+let code = 1
+while code < 64
+  if abs(vnull[code] - 0.016) < abs(vnull[cold] - 0.016)
+    let cold = code
+  end
+  if abs(vnull[128 + code] - 0.016) < abs(vnull[128 + hot] - 0.016)
+    let hot = code
   end
   let code = code + 1
 end
+let cold_code_at_cold_mv = (vnull[cold] - 0.016)*1e3
+let cold_code_at_27_mv = (vnull[64 + cold] - 0.016)*1e3
+let cold_code_at_hot_mv = (vnull[128 + cold] - 0.016)*1e3
+let hot_code_at_hot_mv = (vnull[128 + hot] - 0.016)*1e3
+let hot_code_at_cold_mv = (vnull[hot] - 0.016)*1e3
+let cold_code_drift_uv_per_k = (vnull[128 + cold] - vnull[cold])/165*1e6
+let trim_gain_spread_pct = (vecmax(lsb) - vecmin(lsb))/lsb[1]*100
+
 let k = 0
-while k < 63
-  let step[k] = vnull[k+1] - vnull[k]
+while k < 3
+  let tk = temps[k]
+  let g = gm[k]*1e3
+  let s = span[k]*1e3
+  let l = lsb[k]*1e6
+  let smin = minstep[k]*1e6
+  let smax = maxstep[k]*1e6
+  let r = range[k]*1e3
+  echo main_gm_ms_at_{$&tk} = $&g
+  echo trim_span_mv_at_{$&tk} = $&s
+  echo trim_lsb_uv_at_{$&tk} = $&l
+  echo trim_min_step_uv_at_{$&tk} = $&smin
+  echo trim_max_step_uv_at_{$&tk} = $&smax
+  echo loop_range_mv_at_{$&tk} = $&r
   let k = k + 1
 end
-let main_gm_ms = hold[1]*1e3
-let trim_span_mv = (vnull[63] - vnull[0])/2*1e3
-let trim_lsb_uv = (vnull[63] - vnull[0])/63*1e6
-let trim_min_step_uv = vecmin(step)*1e6
-let trim_max_step_uv = vecmax(step)*1e6
-let trim_code0_mv = vnull[0]*1e3
-let trim_code31_mv = vnull[31]*1e3
-let trim_code32_mv = vnull[32]*1e3
-let trim_code63_mv = vnull[63]*1e3
-echo main_gm_ms = $&main_gm_ms
-echo trim_span_mv = $&trim_span_mv
-echo trim_lsb_uv = $&trim_lsb_uv
-echo trim_min_step_uv = $&trim_min_step_uv
-echo trim_max_step_uv = $&trim_max_step_uv
-echo trim_code0_mv = $&trim_code0_mv
-echo trim_code31_mv = $&trim_code31_mv
-echo trim_code32_mv = $&trim_code32_mv
-echo trim_code63_mv = $&trim_code63_mv
-let aux_tail_vsd_min_mv = vecmin(tailroom)*1e3
-echo aux_tail_vsd_min_mv = $&aux_tail_vsd_min_mv
+echo trim_gain_spread_pct = $&trim_gain_spread_pct
+echo cold_code = $&cold
+echo hot_code = $&hot
+echo cold_code_at_cold_mv = $&cold_code_at_cold_mv
+echo cold_code_at_27_mv = $&cold_code_at_27_mv
+echo cold_code_at_hot_mv = $&cold_code_at_hot_mv
+echo cold_code_drift_uv_per_k = $&cold_code_drift_uv_per_k
+echo hot_code_at_hot_mv = $&hot_code_at_hot_mv
+echo hot_code_at_cold_mv = $&hot_code_at_cold_mv
 .endc
 .end
