@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/rosephase.toml
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all build setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners clean
+.PHONY: all build layout setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature clean
 
 all: build
 
@@ -12,8 +12,19 @@ setup:
 
 include rtl/Makefile.inc
 
-# co-simulated trim sequencer and the opened loops of the stability bench
-build: $(RTL_BUILD)/trim_sequencer_cosim.vvp $(BUILD)/stability/open_loops.inc
+# co-simulated trim sequencer, the opened loops of the stability bench and the drawn core
+build: $(RTL_BUILD)/trim_sequencer_cosim.vvp $(BUILD)/stability/open_loops.inc layout
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/transconductor_core.gds
+
+$(BUILD)/layout/transconductor_core.gds: layout/transconductor_core.tcl
+	$(MAGIC) layout/transconductor_core.tcl > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+
+# picture of the drawn core for the datasheet
+doc/transconductor_core.png: $(BUILD)/layout/transconductor_core.gds layout/plot_layout.py
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py $< $@
 
 $(BUILD)/stability/open_loops.inc: benches/open_loops.py spice/integrator.sp spice/ripple_loop.sp
 	$(PYTHON) benches/open_loops.py --out $@
@@ -60,6 +71,10 @@ ripple-hot: build
 # corners with the other end of the supply range.
 crossed-corners: build
 	$(PYTHON) blocks/crossed_corners.py --out doc/crossed_corners.txt
+
+# A trim code found at -40 C used at 125 C, and the reverse, in the whole readout at each process corner
+retrim-temperature: build
+	$(PYTHON) blocks/retrim_temperature.py --out doc/retrim_over_temperature.txt
 
 clean:
 	rm -rf $(BUILD)

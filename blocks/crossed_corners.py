@@ -46,7 +46,7 @@ SIGNOFF_RUNS = [
 LIB_LINE = re.compile(r"^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$", re.IGNORECASE)
 TEMP_LINE = re.compile(r"^\.temp\s+\S+", re.IGNORECASE)
 SUPPLY_PARAM = re.compile(r"^(\.param\s+(?:vsup|vdd))=\S+", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+FIGURE = re.compile(r"^\s*([\w-]+)\s*=\s*(\S+)")
 
 
 class CrossingError(Exception):

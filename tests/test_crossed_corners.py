@@ -53,5 +53,5 @@ def test_deck_without_its_corner_lines_fails(damage):
 
 
 def test_figures_skip_notes():
-    log = "Note: x = 1\ngm_ms = 1.41\n  tail_ua   =  126.2\nsomething else\n"
-    assert cc.figures(log) == ["gm_ms = 1.41", "tail_ua = 126.2"]
+    log = "Note: x = 1\ngm_ms = 1.41\n  tail_ua   =  126.2\nsomething else\nlsb_uv_at_-40 = 947.6\n"
+    assert cc.figures(log) == ["gm_ms = 1.41", "tail_ua = 126.2", "lsb_uv_at_-40 = 947.6"]
