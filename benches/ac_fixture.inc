@@ -8,7 +8,7 @@ Rvddd vsup vddd 0.5
 Cvdda vdda 0 100p
 
 * filter pins: offset plus a differential AC source, 10 kOhm per side
-.param vcm={vdd / 2}
+.param vcm={vdd / 8}
 Vinp sp 0 DC {vcm + vos_mv * 0.5m} AC 0.5
 Vinn sn 0 DC {vcm - vos_mv * 0.5m} AC 0.5 180
 Rsp sp inp 10k
@@ -40,6 +40,7 @@ Xbc4 c4_src 0 0 vddd vddd code4 sky130_fd_sc_hd__buf_2
 Xbc5 c5_src 0 0 vddd vddd code5 sky130_fd_sc_hd__buf_2
 
 * blocks, with ammeters between CH1 and the integrator input
+.include ../spice/transconductor.sp
 Xbias vdda 0 ib_gm ib_int ib_rip ib_dac bias
 Xgm vdda 0 inp inn auxp auxn chp chn vgp_gm vgn_gm ib_gm transconductor
 Vmp vgp_gm vgp 0

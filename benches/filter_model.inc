@@ -17,8 +17,8 @@ Rphase phase 0 1meg
 
 * EMF: sin(wt - phi) = x cos(phi) + y sin(phi), with x = sin(wt) and y = -cos(wt)
 Bemf emf 0 V = vos_mv * 1m + v(step) + amp_uv * 0.5u / (4 / pi * r_tank * 1m) * (v(tank) * cos(v(phase)) + i(Vsense) * r_tank / q_tank * sin(v(phase)))
-Bp sp 0 V = vdd / 2 + v(emf) / 2
-Bn sn 0 V = vdd / 2 - v(emf) / 2
+Bp sp 0 V = vdd / 8 + v(emf) / 2
+Bn sn 0 V = vdd / 8 - v(emf) / 2
 
 * thermopile resistance
 Rp sp outp 10k

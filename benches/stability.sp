@@ -1,5 +1,6 @@
 * stability: loop gains of the integrator, ripple-loop OTA, summing-node common mode and transconductor CMFB
 .include ../build/stability/open_loops.inc
+.include ../spice/transconductor.sp
 
 * supply, bias and static controls
 vdd vdda 0 {vdd}

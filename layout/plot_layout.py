@@ -9,14 +9,14 @@ import klayout.db as db
 import klayout.lay as lay
 
 # drawing layers of sky130 shown, with their colours
+# (layer, datatype), name, colour, KLayout dither pattern (0 solid, 2 and 3 sparse)
 LAYERS = [
-    ((64, 20), "nwell", 0xd0d0ff),
-    ((65, 20), "diff", 0x40c040),
-    ((66, 20), "poly", 0xe03030),
-    ((67, 20), "li1", 0xa070ff),
-    ((68, 20), "met1", 0x3080ff),
-    ((69, 20), "met2", 0xff60ff),
-    ((70, 20), "met3", 0x40e0e0),
+    ((64, 20), "nwell", 0xc8c8f0, 0),
+    ((65, 20), "diff", 0x30a030, 0),
+    ((66, 20), "poly", 0xd02020, 0),
+    ((68, 20), "met1", 0x2060e0, 3),
+    ((69, 20), "met2", 0xe040e0, 2),
+    ((70, 20), "met3", 0x20b0b0, 2),
 ]
 
 
@@ -36,13 +36,13 @@ def main():
     view.set_config("text-visible", "false")
     index = view.load_layout(args.gds, True)
     view.clear_layers()
-    for (layer, datatype), name, colour in LAYERS:
+    for (layer, datatype), name, colour, pattern in LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@{index + 1}"
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 1
+        props.dither_pattern = pattern
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()

@@ -254,20 +254,19 @@ proc tapped_row {type below gap w l spacing units net {span 0}} {
 
 
 # NMOS zone, bottom up
-set ra [res_array xrsa -15 0 39.2 34 sinksa vssa]
-set rb [res_array xrsb 15 0 39.2 34 sinksb vssa]
-set top [lindex $ra 3]
-set r [tapped_row nfet $top 1.0 17 2 1.0 {{xsinka1 5 sinksa bota ib} {xsinkb1 5 sinksb botb ib} {xsinkb2 5 sinksb botb ib} {xsinka2 5 sinksa bota ib}} vssa]
+set ra [res_array xrsa -16 0 39.2 35 sinksa vssa]
+set rb [res_array xrsb 16 0 39.2 35 sinksb vssa]
+set r [tapped_row nfet [lindex $ra 3] 1.0 17.5 2 1.0 {{xsinka1 5 sinksa bota vbn} {xsinkb1 5 sinksb botb vbn} {xsinkb2 5 sinksb botb vbn} {xsinka2 5 sinksa bota vbn}} vssa]
 set r [tapped_row nfet [lindex $r 3] 1.0 10 1 1.0 {{xcasna1 3 bota outn vbnc} {xcasnb1 3 botb outp vbnc} {xcasna2 3 bota outn vbnc} {xcasnb2 3 botb outp vbnc} {xcasna3 3 bota outn vbnc} {xcasnb3 3 botb outp vbnc}} vssa]
 set r [tapped_row nfet [lindex $r 3] 1.0 6 0.15 1.0 {{xchd1 1 vssa vssa vssa} {xch1 2 outp vgp chp} {xch3 2 outp vgn chn} {xch4 2 outn vgp chn} {xch2 2 outn vgn chp} {xchd2 1 vssa vssa vssa}} vssa]
-set r [tapped_row nfet [lindex $r 3] 1.0 5 2 1.0 {{xcmta 2 vssa cmsa vbn0} {xcmtb 2 vssa cmsb vbn0}} vssa]
-set r [tapped_row nfet [lindex $r 3] 1.0 5 0.5 1.0 {{xcmp 8 cmsa cmsum vgp} {xcmra 8 cmsa cmref vref} {xcmrb 8 cmsb cmref vref} {xcmn 8 cmsb cmsum vgn}} vssa]
+set r [tapped_row nfet [lindex $r 3] 1.0 5 0.25 1.0 {{xcmp 16 cmsa cmsum vgp} {xcmra 16 cmsa cmref vref} {xcmrb 16 cmsb cmref vref} {xcmn 16 cmsb cmsum vgn}} vssa]
+set r [tapped_row nfet [lindex $r 3] 1.0 10 4 1.0 {{xcmta 2 vssa cmsa vbn0} {xcmtb 2 vssa cmsb vbn0}} vssa]
 
-# PMOS zone
-set r [tapped_row pfet [lindex $r 3] 2.0 10 0.25 1.0 {{xind1 1 tail tail tail} {xinp1 10 tail bota inp} {xinn1 10 tail botb inn} {xind2 1 tail tail tail}} tail]
-set r [tapped_row pfet [lindex $r 3] -0.5 10 0.25 1.0 {{xind3 1 tail tail tail} {xinn2 10 tail botb inn} {xinp2 10 tail bota inp} {xind4 1 tail tail tail}} tail]
+# input pair: common centroid in two rows, dummies at the ends, well on the tail
+set r [tapped_row pfet [lindex $r 3] 2.0 10 0.5 1.0 {{xind1 1 tail tail tail} {xinp1 9 tail bota inp} {xinn1 9 tail botb inn} {xind2 1 tail tail tail}} tail]
+set r [tapped_row pfet [lindex $r 3] -0.5 10 0.5 1.0 {{xind3 1 tail tail tail} {xinn2 9 tail botb inn} {xinp2 9 tail bota inp} {xind4 1 tail tail tail}} tail]
 
-# aux pair: each half in wells of its own source, A | B B | A
+# aux pair: A | B B | A, each half in wells on its own source
 set units {{xauxp1 10 auxsa botb auxp} {xauxn1 10 auxsb bota auxn 2.5} {xauxn2 10 auxsb bota auxn} {xauxp2 10 auxsa botb auxp 2.5}}
 set y [next_row_y [lindex $r 3] 2.7 pfet 10 $units]
 set ra [row pfet $y 10 0.18 1.0 $units]
@@ -285,15 +284,17 @@ set r [list $xl $xr [expr {$yl - 1.6}] [expr {$yh + 0.5}]]
 set rd [res_array xrdeg [expr {$xr + 4.0}] [expr {($yl + $yh) / 2.0}] 14.1 1 auxsa auxsb]
 
 # vdda well: tail, top sources, aux tails, CMFB top sources, PMOS cascodes
-set r [tapped_row pfet [expr {max([lindex $r 3], [lindex $rd 3])}] 2.0 20 4 1.0 {{xtail1 9 vdda tail vbp} {xtail2 9 vdda tail vbp}} vdda 39.3]
-set r [tapped_row pfet [lindex $r 3] -0.5 20 4 1.0 {{xtail3 9 vdda tail vbp} {xtail4 9 vdda tail vbp}} vdda 39.3]
-set r [tapped_row pfet [lindex $r 3] -0.5 20 4 1.0 {{xtopa1 3 vdda topa vbp} {xtopb1 3 vdda topb vbp} {xtopb2 3 vdda topb vbp} {xtopa2 3 vdda topa vbp}} vdda 39.3]
-set r [tapped_row pfet [lindex $r 3] -0.5 20 4 1.0 {{xtaila 7 vdda auxsa vbp} {xtailb 7 vdda auxsb vbp}} vdda 39.3]
-set r [tapped_row pfet [lindex $r 3] -0.5 5 2 1.0 {{xtopca1 3 vdda topa cmref} {xtopcb1 3 vdda topb cmref} {xtopcb2 3 vdda topb cmref} {xtopca2 3 vdda topa cmref}} vdda 39.3]
-set r [tapped_row pfet [lindex $r 3] -0.5 10 1 1.0 {{xcaspa1 3 topa outn npc} {xcaspb1 3 topb outp npc} {xcaspa2 3 topa outn npc} {xcaspb2 3 topb outp npc} {xcaspa3 3 topa outn npc} {xcaspb3 3 topb outp npc}} vdda 39.3]
+# Its tap bars span the widest row, for the 15 um latch-up distance to every p-diffusion.
+set span 43.0
+set r [tapped_row pfet [expr {max([lindex $r 3], [lindex $rd 3])}] 2.0 20 4 1.0 {{xtail1 10 vdda tail vbp} {xtail2 9 vdda tail vbp}} vdda $span]
+set r [tapped_row pfet [lindex $r 3] -0.5 20 4 1.0 {{xtail3 9 vdda tail vbp} {xtail4 10 vdda tail vbp}} vdda $span]
+set r [tapped_row pfet [lindex $r 3] -0.5 20 4 1.0 {{xtopa1 4 vdda topa vbp} {xtopb1 3 vdda topb vbp} {xtopb2 4 vdda topb vbp} {xtopa2 3 vdda topa vbp}} vdda $span]
+set r [tapped_row pfet [lindex $r 3] -0.5 20 4 1.0 {{xtaila1 4 vdda auxsa vbp} {xtailb1 3 vdda auxsb vbp} {xtailb2 4 vdda auxsb vbp} {xtaila2 3 vdda auxsa vbp}} vdda $span]
+set r [tapped_row pfet [lindex $r 3] -0.5 5 2 1.0 {{xtopca1 3 vdda topa cmref} {xtopcb1 3 vdda topb cmref} {xtopcb2 3 vdda topb cmref} {xtopca2 3 vdda topa cmref}} vdda $span]
+set r [tapped_row pfet [lindex $r 3] -0.5 10 1 1.0 {{xcaspa1 3 topa outn npc} {xcaspb1 3 topb outp npc} {xcaspa2 3 topa outn npc} {xcaspb2 3 topb outp npc} {xcaspa3 3 topa outn npc} {xcaspb3 3 topb outp npc}} vdda $span]
 
 # columns: a-side nets to the left, their b-side twins mirrored to the right
-set left {outn bota sinksa topa auxsa vgp cmsa inp auxp chp vssa tail ib npc vbn0 cmsum}
+set left {outn bota sinksa topa auxsa vgp cmsa inp auxp chp vssa tail vbn npc vbn0 cmsum}
 set right {outp botb sinksb topb auxsb vgn cmsb inn auxn chn vdda vbp vbnc vref cmref}
 set xmin 0
 set xmax 0
@@ -308,9 +309,14 @@ foreach net $left { dict set colx $net [snap5 [expr {$xmin - 3.0 - $k * 0.8}]]; 
 set k 0
 foreach net $right { dict set colx $net [snap5 [expr {$xmax + 3.0 + $k * 0.8}]]; incr k }
 set spans [wire_all $colx]
-label_ports $colx $spans {vdda vssa inp inn auxp auxn chp chn vgp vgn ib vbp vbnc npc vref vbn0 cmsum cmref}
+label_ports $colx $spans {vdda vssa inp inn auxp auxn chp chn vgp vgn vbn vbp vbnc npc vbn0 vref cmsum cmref}
 
-# Magic's own rules before the GDS is written
+# The GDS goes out first, because loading the full DRC style also changes the CIF
+# output style, and a GDS written after it lacks the high-resistance poly marker.
+file mkdir build/layout
+gds write build/layout/transconductor_core.gds
+
+# Magic's own rules; a fault removes the GDS again
 select top cell
 drc style drc(full)
 drc on
@@ -320,8 +326,7 @@ set faults [drc list count total]
 if {$faults != 0} {
     foreach {why boxes} [drc listall why] { puts "DRC: $why at [lrange $boxes 0 1]" }
     puts "transconductor_core: $faults DRC faults"
+    file delete build/layout/transconductor_core.gds
     exit 1
 }
-file mkdir build/layout
-gds write build/layout/transconductor_core.gds
 quit -noprompt

@@ -1,6 +1,7 @@
 * readout: top level of rosephase-readout, leaves and estimated wire loads only
 
 .include trim_sequencer_cosim.inc
+.include transconductor.sp
 
 .subckt readout vdda vssa vddd vssd inp inn clk drive_in ref0 ref1 pol rst_n rrl_en
 + drive_out bitstream trim_done code0 code1 code2 code3 code4 code5

@@ -2,6 +2,8 @@ bias and trim_dac supply sensitivity, every output into its receiver
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/bias.sp
 .include ../../spice/trim_dac.sp
+.include ../../spice/transconductor_core.sp
+.include ../../spice/transconductor_bias.sp
 .include ../../spice/transconductor.sp
 .param vsup=1.8
 .temp 27
@@ -22,8 +24,8 @@ xlrip rip_in rip_in 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 mult=4 m=4 as=2.32 
 * transconductor on ib_gm, inputs 16 mV apart, CH1 straight
 vchp chp 0 {vsup}
 vchn chn 0 0
-vinp inp 0 {vsup/2 + 8m}
-vinn inn 0 {vsup/2 - 8m}
+vinp inp 0 {vsup/8 + 8m}
+vinn inn 0 {vsup/8 - 8m}
 vsensep vgp vcm 0
 vsensen vgn vcm 0
 xgm vdda 0 inp inn auxp auxn chp chn vgp vgn gm_in transconductor

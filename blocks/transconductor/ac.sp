@@ -1,5 +1,7 @@
 transconductor gm, aux gm, Rout, Cgg, lag and input noise
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../spice/transconductor_core.sp
+.include ../../spice/transconductor_bias.sp
 .include ../../spice/transconductor.sp
 .param vsup=1.8 auxcm=0.4
 .temp 27
@@ -12,8 +14,8 @@ vchp chp 0 {vsup}
 vchn chn 0 0
 
 * inputs straight at the pins
-vinp inp 0 dc {vsup/2} ac 0.5
-vinn inn 0 dc {vsup/2} ac 0.5 180
+vinp inp 0 dc {vsup/8} ac 0.5
+vinn inn 0 dc {vsup/8} ac 0.5 180
 vauxp auxp 0 dc {auxcm} ac 0
 vauxn auxn 0 dc {auxcm} ac 0
 

@@ -1,5 +1,7 @@
-transconductor operating point, headroom and supply current
+transconductor operating point, headroom, supply current and supply sensitivity of the bias currents
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../spice/transconductor_core.sp
+.include ../../spice/transconductor_bias.sp
 .include ../../spice/transconductor.sp
 .param vsup=1.8 auxcm=0.4
 .temp 27
@@ -8,8 +10,8 @@ transconductor operating point, headroom and supply current
 * supplies and bias
 vdd vdda 0 {vsup}
 ibias vdda ib 10u
-vinp inp 0 {vsup/2}
-vinn inn 0 {vsup/2}
+vinp inp 0 {vsup/8}
+vinn inn 0 {vsup/8}
 vauxp auxp 0 {auxcm}
 vauxn auxn 0 {auxcm}
 vchp chp 0 {vsup}
@@ -26,33 +28,72 @@ op
 let supply_ua = (-i(vdd) - 10e-6)*1e6
 echo supply_ua = $&supply_ua
 echo out_cm_v = $&v(vcm)
+echo vbp_v = $&v(xdut.vbp)
+echo vbn_v = $&v(xdut.vbn)
+echo cmref_v = $&v(xdut.cmref)
+let inpb=@m.xdut.xnpb.msky130_fd_pr__nfet_01v8[id]*1e6
+echo xnpb_ua = $&inpb
 echo tail_v = $&v(xdut.tail)
-echo fold_v = $&v(xdut.folda)
-echo sink_v = $&v(xdut.bota)
+echo fold_v = $&v(xdut.bota)
+echo top_v = $&v(xdut.topa)
+echo sink_source_v = $&v(xdut.sinksa)
 echo aux_source_v = $&v(xdut.auxsa)
 
-* saturation margin, vds minus vdsat
-let tail_margin_mv = (@m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-echo tail_margin_mv = $&tail_margin_mv
-let inp_margin_mv = (@m.xdut.xinp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xinp.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-echo inp_margin_mv = $&inp_margin_mv
-let sinka_margin_mv = (@m.xdut.xsinka.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsinka.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-echo sinka_margin_mv = $&sinka_margin_mv
-let sinkca_margin_mv = (@m.xdut.xsinkca.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsinkca.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-echo sinkca_margin_mv = $&sinkca_margin_mv
-let casna_margin_mv = (@m.xdut.xcasna.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcasna.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-echo casna_margin_mv = $&casna_margin_mv
-let cmta_margin_mv = (@m.xdut.xcmta.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcmta.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-echo cmta_margin_mv = $&cmta_margin_mv
-let topa_margin_mv = (abs(@m.xdut.xtopa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtopa.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-echo topa_margin_mv = $&topa_margin_mv
-let caspa_margin_mv = (abs(@m.xdut.xcaspa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcaspa.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-echo caspa_margin_mv = $&caspa_margin_mv
-let taila_margin_mv = (abs(@m.xdut.xtaila.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtaila.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-echo taila_margin_mv = $&taila_margin_mv
-let tail_ua = @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]*1e6
+* saturation margin, vds minus vdsat, in mV
+let worst = 1e3
+foreach dev xtail xinp xinn xtaila xtailb xauxp xauxn xtopa xtopb xtopca xtopcb xcaspa xcaspb xpb xpnd xpnc xpcm xcml1 xcml2 xpc
+  let margin = (abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+  echo {$dev}_margin_mv = $&margin
+  if margin < worst
+    let worst = margin
+  end
+end
+foreach dev xsinka xsinkb xcasna xcasnb xnpb xnd xnpc xnc xncm xcmta xcmtb xcmp xcmn xcmra xcmrb
+  let margin = (@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  echo {$dev}_margin_mv = $&margin
+  if margin < worst
+    let worst = margin
+  end
+end
+echo worst_margin_mv = $&worst
+
+* currents
+let tail_ua = -@m.xdut.xtail.msky130_fd_pr__pfet_01v8[id]*1e6
 echo tail_ua = $&tail_ua
-let cmfb_sink_ua = @m.xdut.xsinkca.msky130_fd_pr__nfet_01v8[id]*1e6
-echo cmfb_sink_ua = $&cmfb_sink_ua
+let sink_ua = @m.xdut.xsinka.msky130_fd_pr__nfet_01v8[id]*1e6
+echo sink_ua = $&sink_ua
+let branch_ua = @m.xdut.xcasna.msky130_fd_pr__nfet_01v8[id]*1e6
+echo branch_ua = $&branch_ua
+let cmfb_top_ua = -@m.xdut.xtopca.msky130_fd_pr__pfet_01v8[id]*1e6
+echo cmfb_top_ua = $&cmfb_top_ua
+
+* Supply sensitivity over 1.62 to 1.98 V, in %/V of the current at the low end.
+* The CMFB share of the top sources is set by the loop, so it is left out.
+save all
+foreach dev xtail xtaila xtailb xtopa xtopb xpb xpnd xpnc xpcm xpc
+  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[id]
+end
+foreach dev xsinka xsinkb xnpb xnd xnpc xnc xncm xcmta xcmtb
+  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[id]
+end
+dc vdd 1.62 1.98 0.36
+let worst = 0
+foreach dev xtail xtaila xtailb xtopa xtopb xpb xpnd xpnc xpcm xpc
+  let current = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[id]
+  let sensitivity = abs(current[1] - current[0]) / abs(current[0]) / 0.36 * 100
+  echo {$dev}_pct_per_v = $&sensitivity
+  if sensitivity > worst
+    let worst = sensitivity
+  end
+end
+foreach dev xsinka xsinkb xnpb xnd xnpc xnc xncm xcmta xcmtb
+  let current = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[id]
+  let sensitivity = abs(current[1] - current[0]) / abs(current[0]) / 0.36 * 100
+  echo {$dev}_pct_per_v = $&sensitivity
+  if sensitivity > worst
+    let worst = sensitivity
+  end
+end
+echo worst_pct_per_v = $&worst
 .endc
 .end

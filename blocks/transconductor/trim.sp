@@ -1,6 +1,8 @@
 input-referred trim range, step and drift over temperature, on the real bias
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/bias.sp
+.include ../../spice/transconductor_core.sp
+.include ../../spice/transconductor_bias.sp
 .include ../../spice/transconductor.sp
 .include ../../spice/trim_dac.sp
 .param vsup=1.8
@@ -15,8 +17,8 @@ xlrip ib_rip ib_rip 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 mult=4 m=4 as=2.32 
 
 vchp chp 0 {vsup}
 vchn chn 0 0
-vinp inp 0 {vsup/2}
-vinn inn 0 {vsup/2}
+vinp inp 0 {vsup/8}
+vinn inn 0 {vsup/8}
 vripp ripp 0 {vsup/2}
 vripn ripn 0 {vsup/2}
 ed0 d0 0 vdda 0 0
@@ -46,9 +48,9 @@ let maxstep = vector(3)
 let range = vector(3)
 let plus = 0
 let base = 0
-let mid = $&vsup/2
-let lo = $&vsup/2 - 0.0005
-let hi = $&vsup/2 + 0.0005
+let mid = $&vsup/8
+let lo = $&vsup/8 - 0.0005
+let hi = $&vsup/8 + 0.0005
 let ripmid = $&vsup/2
 let riphi = $&vsup/2 + 0.5
 let riplo = $&vsup/2 - 0.5
