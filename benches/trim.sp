@@ -8,11 +8,11 @@
 
 .control
 set num_threads=1
-save v(xreadout.outp) v(xreadout.outn) v(xreadout.vgp) v(xreadout.vgn) v(trim_done) v(vstep) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(xreadout.outp) v(xreadout.outn) v(xreadout.vgp) v(xreadout.vgn) v(xreadout.int_rst) v(trim_done) v(vstep) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 10n 116u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata trim.dat v(xreadout.outp) v(xreadout.outn) v(trim_done) v(vstep)
+wrdata trim.dat v(xreadout.outp) v(xreadout.outn) v(trim_done) v(vstep) v(xreadout.vgp) v(xreadout.vgn) v(xreadout.int_rst)
 meas tran code0 find v(code0) at=115u
 meas tran code1 find v(code1) at=115u
 meas tran code2 find v(code2) at=115u
@@ -22,7 +22,7 @@ meas tran code5 find v(code5) at=115u
 let trim_code = (code0 + 2 * code1 + 4 * code2 + 8 * code3 + 16 * code4 + 32 * code5) / vdd_level
 print trim_code
 
-* virtual-ground common mode through the SAR, periods 1 and 2
+* virtual-ground common mode through the SAR, periods 1 and 2, rails included
 let vg_cm = (v(xreadout.vgp) + v(xreadout.vgn)) / 2
 meas tran vg_cm_max max vg_cm from=44u to=109u
 meas tran vg_cm_min min vg_cm from=44u to=109u

@@ -14,6 +14,10 @@ RESET_RELEASE_S = 4e-6
 # linear range of the integrator output, differential (0.5 V a side at ss_cold)
 INTEGRATOR_SWING_V = 1.0
 
+# the SAR's two drive periods in the trim bench
+SAR_START_S = 44e-6
+SAR_STOP_S = 109e-6
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -73,6 +77,14 @@ def trim():
                                    (step + 0.4e-6, step + 1.4e-6), 1.0, 0.8)
     print(f"done_periods = {(done[0] - RESET_RELEASE_S) / rm.PERIOD_S:.3f}")
     print(f"offset_mv = {offset:.4f}")
+
+    # virtual-ground level through the SAR, periods 1 and 2, while the integrator integrates linearly
+    vg_cm = (rm.column(data, "vgp") + rm.column(data, "vgn")) / 2
+    integrating = rm.column(data, "int_rst") < half_supply()
+    low, high = rm.linear_extremes(time, vg_cm, vdiff, SAR_START_S, SAR_STOP_S, INTEGRATOR_SWING_V,
+                                   integrating)
+    print(f"vg_cm_linear_min = {low:.4f}")
+    print(f"vg_cm_linear_max = {high:.4f}")
 
 
 def main(argv):

@@ -122,6 +122,25 @@ def ripple_pp(time, vdiff, edge_times, start, stop, swing):
     return float(np.max(np.abs(second)))
 
 
+def linear_extremes(time, value, vdiff, start, stop, swing, active=None):
+    """Least and greatest value in [start, stop] while |vdiff| stays within swing.
+
+    During the SAR the integrator rails on the large early residuals and is then
+    shorted for the next bit, and the virtual grounds leave their level while its
+    feedback is lost. The level matters while the OTA integrates in its linear range,
+    so only those samples are taken (active, where given, marks the integrating ones).
+    """
+    pick = (time >= start) & (time <= stop)
+    if not np.any(pick):
+        raise MeasureError(f"no samples between {start:g} s and {stop:g} s")
+    linear = pick & (np.abs(vdiff) <= swing)
+    if active is not None:
+        linear &= active
+    if np.count_nonzero(linear) < 0.2 * np.count_nonzero(pick):
+        raise MeasureError(f"the integrator is linear in under a fifth of {start:g} s to {stop:g} s")
+    return float(np.min(value[linear])), float(np.max(value[linear]))
+
+
 # phase and count
 
 def filter_phase_deg(temp_c, spacing_um=24.0, drive_hz=DRIVE_HZ, diffusivity_27c=0.86):

@@ -25,9 +25,8 @@ xlogic vddd vssd rst_n drive_in pol ref0 ref1 comp
 + drive_out chp chn bitstream trim_done int_rst int_rstb rip_rst rip_rstb fast fastb cmp_clk
 + code0 code1 code2 code3 code4 code5 phase_logic
 
-* estimated wire loads
-cw_inp inp vssa 20f
-cw_inn inn vssa 20f
+* estimated wire loads between the blocks
+* The input pins end in the drawn transconductor core, whose extraction carries their wiring.
 cw_vgp vgp vssa 30f
 cw_vgn vgn vssa 30f
 cw_outp outp vssa 40f

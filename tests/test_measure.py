@@ -83,6 +83,44 @@ def test_ripple_fails_on_irregular_edges(damage):
         rm.ripple_pp(time, vdiff, np.array(edges), 1e-3, 9e-3, 1.0)
 
 
+def test_linear_extremes_skip_the_railed_part():
+    time = np.linspace(0, 10e-6, 10001)
+    level = 0.8 + 0.05 * np.sin(2 * np.pi * time / 10e-6)
+    vdiff = np.where((time > 5e-6) & (time < 6e-6), 1.5, 0.1)
+    level = np.where((time > 5e-6) & (time < 6e-6), 0.4, level)
+    low, high = rm.linear_extremes(time, level, vdiff, 0, 10e-6, 1.0)
+    assert low == pytest.approx(0.75, abs=1e-3)
+    assert high == pytest.approx(0.85, abs=1e-3)
+    # the same dip with the other sign of the railed output
+    low, high = rm.linear_extremes(time, level, -vdiff, 0, 10e-6, 1.0)
+    assert low == pytest.approx(0.75, abs=1e-3)
+
+
+def test_linear_extremes_keep_a_dip_while_linear():
+    time = np.linspace(0, 10e-6, 10001)
+    level = np.where((time > 5e-6) & (time < 6e-6), 0.6, 0.8)
+    low, high = rm.linear_extremes(time, level, time * 0, 0, 10e-6, 1.0)
+    assert (low, high) == (pytest.approx(0.6), pytest.approx(0.8))
+
+
+def test_linear_extremes_skip_the_reset_clocks():
+    time = np.linspace(0, 10e-6, 10001)
+    resetting = (time > 3e-6) & (time < 4e-6)
+    level = np.where(resetting, 0.35, 0.8)
+    low, high = rm.linear_extremes(time, level, time * 0, 0, 10e-6, 1.0, ~resetting)
+    assert (low, high) == (pytest.approx(0.8), pytest.approx(0.8))
+    low, high = rm.linear_extremes(time, level, time * 0, 0, 10e-6, 1.0)
+    assert low == pytest.approx(0.35)
+
+
+def test_linear_extremes_fail_when_mostly_railed():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(rm.MeasureError, match="linear"):
+        rm.linear_extremes(time, time * 0 + 0.8, time * 0 + 1.7, 0, 10e-6, 1.0)
+    with pytest.raises(rm.MeasureError, match="no samples"):
+        rm.linear_extremes(time, time * 0 + 0.8, time * 0, 20e-6, 30e-6, 1.0)
+
+
 def test_crossings_by_edge():
     time = np.linspace(0, 4, 4001)
     square = (np.sin(2 * math.pi * (time - 0.25)) > 0).astype(float)

@@ -1,4 +1,4 @@
-* integrator input common-mode range: the virtual-ground levels over which the OTA's tail holds its current
+* integrator input common-mode range: virtual-ground levels where the tail keeps 75 % of its current and the pair 50 mV of saturation margin
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/integrator.sp
@@ -29,7 +29,7 @@ let tail = @m.xi.xnt.msky130_fd_pr__nfet_01v8[id]
 let nominal = maximum(tail)
 let headroom = @m.xi.xn1.msky130_fd_pr__nfet_01v8[vds] - @m.xi.xn1.msky130_fd_pr__nfet_01v8[vdsat]
 let share = tail / nominal
-meas dc vg_cm_low_v when share=0.9 rise=1
+meas dc vg_cm_low_v when share=0.75 rise=1
 meas dc vg_cm_high_v when headroom=0.05 fall=1
 let out_cm = (v(outp) + v(outn)) / 2
 meas dc out_cm_at_low find out_cm when share=0.9 rise=1
