@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/rosephase.toml
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all build layout setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature clean
+.PHONY: all build layout setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag clean
 
 all: build
 
@@ -75,6 +75,27 @@ crossed-corners: build
 # A trim code found at -40 C used at 125 C, and the reverse, in the whole readout at each process corner
 retrim-temperature: build
 	$(PYTHON) blocks/retrim_temperature.py --out doc/retrim_over_temperature.txt
+
+# Noise share of every transconductor device at tt, from the schematic
+noise-shares: build
+	echo "# written by make noise-shares; schematic, tt" > doc/noise_shares.txt
+	signoff sim $(SIGNOFF_CONFIG) noise_shares --corner tt --schematic --out $(BUILD)/noise_shares \
+	  >> doc/noise_shares.txt 2>&1; echo "exit status $$?" >> doc/noise_shares.txt
+
+# The fixed lag of the lag_spread bench, from its own run at tt and 27 C
+fixed-lag: build
+	sh benches/fixed_lag.sh
+
+# The reversed conversion with a deliberate dead-pol patch, in a copy of the project. The
+# conversion runs at ff_hot, where mu is 0.79, so a polarity that never reaches the logic
+# reads 13 counts where 51 are due.
+dead-pol: build
+	rm -rf $(BUILD)/dead_pol && mkdir -p $(BUILD)/dead_pol
+	git ls-files | tar cf - -T - | tar xf - -C $(BUILD)/dead_pol
+	cd $(BUILD)/dead_pol && patch -p1 < tests/faults/dead_pol.patch && $(MAKE) build > /dev/null
+	echo "# written by make dead-pol: convert_reversed at ff_hot with tests/faults/dead_pol.patch applied" > doc/dead_pol.txt
+	cd $(BUILD)/dead_pol && signoff sim $(SIGNOFF_CONFIG) convert_reversed --corner ff_hot \
+	  >> ../../doc/dead_pol.txt 2>&1; echo "exit status $$?" >> ../../doc/dead_pol.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -32,10 +32,11 @@ proc pitch {l} { return [expr {max($l + 0.29, 0.48)}] }
 proc unit_width {l nf} { return [expr {$nf * [pitch $l] + 0.29}] }
 
 # one transistor of nf fingers, its cell origin at (cx, cy); stripes alternate source and drain
-proc mos {type name cx cy w l nf} {
-    global dev padgap
+# A generated device, placed again with its cell origin at (cx, cy): the generator
+# itself aligns the lower-left corner of its bounding box, which moves with the size.
+proc generate {device name cx cy args} {
     box values [u [expr {$cx - 80}]] [u [expr {$cy - 80}]] [u [expr {$cx - 80}]] [u [expr {$cy - 80}]]
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0 topc 1 botc 1
+    magic::gencell sky130::$device $name {*}$args
     set def [instance list celldef $name]
     select cell $name
     delete
@@ -43,6 +44,11 @@ proc mos {type name cx cy w l nf} {
     getcell $def child 0 0
     identify $name
     select clear
+}
+
+proc mos {type name cx cy w l nf} {
+    global dev padgap
+    generate sky130_fd_pr__${type}_01v8 $name $cx $cy w $w l $l nf $nf guard 0 topc 1 botc 1
     set p [pitch $l]
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -157,15 +163,7 @@ proc tap_under {kind net x0 x1 y} {
 
 # res_high_po units of one length side by side, strapped at both ends
 proc res_array {name cx cy l nx topnet botnet} {
-    box values [u [expr {$cx - 80}]] [u [expr {$cy - 80}]] [u [expr {$cx - 80}]] [u [expr {$cy - 80}]]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l nx $nx guard 0
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    box values [u $cx] [u $cy] [u $cx] [u $cy]
-    getcell $def child 0 0
-    identify $name
-    select clear
+    generate sky130_fd_pr__res_high_po_0p35 $name $cx $cy w 0.35 l $l nx $nx guard 0
     set x0 [expr {$cx - ($nx - 1) * 0.83 / 2.0 - 0.125}]
     set x1 [expr {$cx + ($nx - 1) * 0.83 / 2.0 + 0.125}]
     set yt [expr {$cy + $l / 2.0 + 1.0}]
