@@ -72,7 +72,9 @@ vrip_acc rip_acc 0 dc 0 ac 0
 
 * Ripple loop in slow mode with the summing-node common-mode loop opened at its sense
 * gates. The differential DC path is a pair of nA/V currents, equal and opposite, so
-* it leaves the summing nodes' common mode to the loop under test.
+* it leaves the summing nodes' common mode to the loop under test. Each sense gate takes
+* its summing node's DC level through a buffer and a 1e15 s low-pass, which loads
+* nothing at pA level and passes no signal, plus the test signal.
 xbias_sum vdda 0 sum_gm_ib sum_int_ib sum_ib sum_dac_ib bias
 rsum_gm sum_gm_ib 0 50k
 rsum_int sum_int_ib 0 50k
@@ -82,10 +84,14 @@ vsum_outp sum_outp 0 {vdd/2}
 vsum_outn sum_outn 0 {vdd/2}
 gsum_p 0 sum_sp sum_ripn sum_ripp 1n
 gsum_n 0 sum_sn sum_ripp sum_ripn 1n
-lsum_p sum_sp sum_gp 1e15
-lsum_n sum_sn sum_gn 1e15
-csum_p sum_gp sum_acc 1
-csum_n sum_gn sum_acc 1
+esum_bp sum_bp 0 sum_sp 0 1
+esum_bn sum_bn 0 sum_sn 0 1
+rsum_fp sum_bp sum_fp 1meg
+rsum_fn sum_bn sum_fn 1meg
+csum_fp sum_fp 0 1e9
+csum_fn sum_fn 0 1e9
+esum_gp sum_gp sum_acc sum_fp 0 1
+esum_gn sum_gn sum_acc sum_fn 0 1
 vsum_acc sum_acc 0 dc 0 ac 0
 
 * Transconductor with CH1 straight. Both virtual grounds are driven together through
@@ -108,7 +114,7 @@ vgm_drive gm_drive 0 dc 0 ac 0
 set num_threads=1
 save int_vgp int_vgn int_gp int_gn int_cmfb int_cmg
 save rip_sp rip_sn rip_gp rip_gn rip_cmfb rip_cmg
-save sum_sp sum_sn sum_gp
+save sum_sp sum_sn sum_acc
 save gm_vcm vgm_sensep#branch vgm_sensen#branch
 
 * integrator differential
@@ -159,8 +165,8 @@ echo "ripple_ota_cm_pm_deg = $&margin"
 * summing-node common mode
 alter vrip_acc ac=0
 alter vsum_acc ac=1
-ac dec 20 1m 10meg
-let loop = -0.5*(v(sum_sp)+v(sum_sn))/v(sum_gp)
+ac dec 20 1u 10meg
+let loop = -0.5*(v(sum_sp)+v(sum_sn))/v(sum_acc)
 let phase = 180/pi*cph(loop)
 let gain = mag(loop)
 meas ac ripple_sum_cm_ugf_hz when gain=1 fall=1

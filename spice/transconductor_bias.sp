@@ -2,14 +2,24 @@
 
 .subckt transconductor_bias vdda vssa ib vbn vbp vbnc npc vbn0 vref cmsum cmref
 
-* bias lines
-* ib sets a plain NMOS line, which pulls the PMOS reference. At ss_cold the
-* PMOS diode leaves its NMOS only 0.3 V, too little for degeneration or a
-* cascode. The line is long and in strong inversion, because its relative
-* current noise reaches the input through the 16 mV that the trim cancels.
+* regulated PMOS reference
+* xpb's drain is held near the tail node by the common-gate xpf, and xpf's
+* drain drives vbp. xpb then sees the same source-drain swing with vdda as the
+* PMOS copies, so the loop sets vbp for a flat copy current, and xnpb keeps a
+* fixed drain voltage. xns is the only sink on the moving node, at a tenth of
+* the current.
 xnb ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 10 uA diode, two 5 uA units
-xnpb vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 5 uA into the PMOS reference
-xpb vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; 5 uA PMOS unit, long and wide for a low vdsat
+xnpb refdrain ib vssa vssa sky130_fd_pr__nfet_01v8 w=9 l=8 as=2.61 ad=2.61 ps=18.58 pd=18.58 ; 4.5 uA, nine tenths of a unit
+xns vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.5 uA loop current
+xpb refdrain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; 5 uA PMOS unit, as the copies
+xpf vbp vref8 refdrain refdrain sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; input-pair current density on vdda/9, puts refdrain at the tail node
+
+* start-up
+* While xpb is off, refdrain sits low, start rises and xsu pulls vbp down.
+* Running, refdrain holds start near vssa.
+xsp start vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=15 as=0.15 ad=0.15 ps=1.58 pd=1.58 ; weak pull-up, well under 1 uA
+xsd start refdrain vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; detector, ten times the pull-up
+xsu vbp start vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; pull-down, off in operation
 
 * Each degenerated NMOS unit (w=5 l=2, 5 uA) sits on its own share of a 40 kOhm
 * res_high_po unit, so the sinks carry the PMOS unit current times the unit
