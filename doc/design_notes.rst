@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first-cut circuit, with its cause and the fix. Figures come from the block decks under ``blocks/`` or from ``signoff sim`` runs of the schematic, as named.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the block decks under ``blocks/`` or from ``signoff sim`` runs of the schematic, as named.
 
 Transconductor
 --------------
@@ -17,6 +17,39 @@ CMFB tail at the edge of saturation at ss
 
 Input noise far above the plan's 9 nV/rtHz
   ``blocks/transconductor/ac.sp`` gives 41 to 47 nV/rtHz at 30 kHz, mostly flicker noise of the input pair, whose gate area is fixed by the 0.35 pF Cgg limit. It is not a row of the specification, but the plan's noise estimate (5.6 mdeg rms per conversion) rests on 9 nV/rtHz and must be redone with the model.
+
+CH1 nearly off at ss_cold
+  The transmission gates sat at the 0.72 V virtual ground, where a pfet_01v8 is off and an NMOS 3 um wide gave 16 kOhm. CH1 is now four NMOS switches (w=12 l=0.15), about 1.2 kOhm at ss_cold and 0.3 kOhm at tt, and the pin-referred lag fell from 11.5-24.5 to 10.0-18.8 mdeg (``lag`` bench, schematic).
+
+Input noise from NMOS flicker
+  At equal gate area (45 um2 a side, 30 kHz, tt) ``.noise`` gives 28.0 nV/rtHz for an nfet_01v8 pair and 8.25 for a pfet_01v8 pair, so the pair is PMOS, with the input common mode at vdd/8 where a PMOS pair has headroom at ss_cold. The NMOS sinks carry 0.2 V of res_high_po degeneration, which divides their flicker down.
+
+Noise through the cancelled offset
+  At the +16 mV code the pair's imbalance and the aux correction both carry the relative noise of their bias currents. The readout gave 19.6 nV/rtHz at tt against 13.7 at mid-code. The local reference line is now long and in strong inversion (18.75 nV/rtHz). The rest comes from the bias and the trim DAC.
+
+Output resistance limited by the short pair
+  With a PMOS pair at L = 0.25 the fold nodes saw about 12 kOhm and Rout was 3.0 MOhm whatever the cascode length. At L = 0.5 it is 4.9 to 6.0 MOhm.
+
+Aux tail in triode at ss_cold
+  An aux pair at L = 0.5 raised its V_SG until the aux tail left saturation in the readout bench, and psrr fell to 28 dB at ss_cold. The aux pair is back to w=5 l=0.18 (m=40).
+
+CMFB tails starved at ss_cold
+  Tails on the reference line (vdsat about 0.2 V) had -59 mV of margin under the 0.72 V virtual ground. They now hang on their own weak-inversion diode (xncm) and keep 20 mV or more.
+
+Transconductor bias currents followed the supply
+  The PMOS reference diode was fed by a plain NMOS with its drain on vbp, which follows vdda, and the PMOS copies added their own channel-length modulation, so the tail moved 4.7 %/V at tt and 6.7 %/V at ss. The reference is now regulated: a common-gate PMOS on vdda/9 holds the reference drain near the tail node and drives vbp, and only a 0.5 uA sink stays on the moving node. The tail now moves 1.1 to 1.8 %/V and every other gm or trim current at most 1.2 %/V (``blocks/transconductor/op.sp``).
+
+Regulated bias reference started late
+  With only the 0.5 uA loop sink pulling vbp down, the lines at ss_cold came up 28 us after the end of a 10 us supply ramp, because vbp carries the gates of every PMOS copy. A detector on the reference drain now drives a small pull-down on vbp while the reference is off, and vbp settles within 5 us of the ramp at tt, ss and ff.
+
+Operating-point deck lost its devices in the split
+  After the transconductor was split into the drawn core and the schematic bias leaf, ``blocks/transconductor/op.sp`` still addressed ``xdut.DEVICE``. Every probe failed and the deck printed zero sensitivity and no margins. It now addresses ``xdut.xcore`` and ``xdut.xbias``.
+
+Drawn core lost its high-resistance poly
+  The first GDS from the layout script was written after Magic's full DRC style was loaded, which also changes the CIF output style. The resistors lost their high-resistance implant and LVS saw res_generic_po. The script now writes the GDS first and removes it again if DRC finds a fault.
+
+Latch-up distance in the wide PMOS rows
+  Magic's LU.3 found p-diffusion more than 15 um from an n-tap at the outer corners of the aux-tail row, whose tap bar was only as wide as the narrower row above it. The tap bars of the vdda well now span the widest row. The CMFB tails, first drawn 20 um tall, failed LU.2 the same way and are now two 10 um fingers.
 
 Trim DAC
 --------
@@ -56,6 +89,9 @@ PMOS summing pair could not bias near 0.6 V
 
 Ripple OTA gain below 60 dB
   The output CMFB senses through 2 x 6 MOhm of res_high_po, and that load limits the gain to about 54.5 dB. A MOS sense pair cannot cover plus or minus 0.5 V a side at 1.62 V. This is still open (see ``signoff/pending``).
+
+Summing-node loop margin read 0.5 deg at ss_cold
+  The first opening of the summing-node common-mode loop brought the sense gates their DC level through a 1e15 H inductor. At -40 C the loop's pA-level injection is weaker than the current through that inductor, and the bench read an L-C resonance as a crossing at 3.2 Hz with 0.5 deg of margin. The gates now take their DC level from a buffered low-pass, which loads the summing nodes with nothing, and the margin is 91.3 to 91.7 deg at every corner and temperature.
 
 Bias, comparator and logic
 --------------------------
