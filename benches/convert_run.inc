@@ -1,8 +1,8 @@
 * convert run, shared by both polarities: 160 drive periods, power over periods 96 to 159
 .control
 set num_threads=1
-save v(bitstream) v(xreadout.outp) v(xreadout.outn) v(xreadout.chp) v(trim_done) v(vsup) v(vdda)
-tran 20n 5.344m 0 100n
+save v(bitstream) v(xreadout.outp) v(xreadout.outn) v(trim_done) v(vsup) v(vdda)
+tran 20n 5.344m 0 1u
 let t_drive = 1 / 30e3
 let power_start = 10u + 96 * t_drive
 let power_stop = 10u + 160 * t_drive

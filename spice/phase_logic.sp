@@ -10,25 +10,43 @@
 xbitreg drive_in q rst_n vssd vssd vddd vddd bit_reg sky130_fd_sc_hd__dfrtp_1
 xpolreg drive_in pol rst_n vssd vssd vddd vddd pol_reg sky130_fd_sc_hd__dfrtp_1
 xbitout bit_reg vssd vssd vddd vddd bitstream sky130_fd_sc_hd__buf_2
-
-* reference select
 xsel bit_reg pol_reg vssd vssd vddd vddd sel sky130_fd_sc_hd__xor2_1
-xmux ref0 ref1 sel vssd vssd vddd vddd demod sky130_fd_sc_hd__mux2_1
 
-* chopper drivers
-* chp goes through a mux, a NAND and an inverter, like drive_out, to keep the two edges aligned.
-* chn takes a clock buffer from the same NAND, which lags chp by about 100 ps.
-xgate demod trim_done vssd vssd vddd vddd chop_b sky130_fd_sc_hd__nand2_4
-xchp chop_b vssd vssd vddd vddd chp sky130_fd_sc_hd__clkinv_8
-xchn chop_b vssd vssd vddd vddd chn sky130_fd_sc_hd__clkbuf_8
+* Heater drive, chp and chn each pass a select mux, a trim_done mux and the same two
+* inverters into the same load, so their delays track over the corners. Only the inverted
+* inputs (drive_in for pol high, both references for chn) add one clkinv_2.
+* The muxes are the inverting kind, so the slow rise of their series PMOS lands on
+* alternate output edges, and the clkinv cells are three to four times wider in PMOS than
+* in NMOS. Rising and falling edges then take about the same time, and chp crosses chn
+* near the middle of each edge.
 
-* heater drive
-* The polarity is applied with the same mux cell as the reference select, because an XOR has
-* other edge delays and put the falling-edge skew over 100 ps.
-xdinv drive_in vssd vssd vddd vddd drive_inb sky130_fd_sc_hd__clkinv_1
-xpol drive_in drive_inb pol_reg vssd vssd vddd vddd drive_pol sky130_fd_sc_hd__mux2_1
-xdgate drive_pol trim_done vssd vssd vddd vddd drive_b sky130_fd_sc_hd__nand2_4
-xdrive drive_b vssd vssd vddd vddd drive_out sky130_fd_sc_hd__clkinv_2
+* inverted inputs
+xdinv drive_in vssd vssd vddd vddd drive_inb sky130_fd_sc_hd__clkinv_2
+xr0inv ref0 vssd vssd vddd vddd ref0b sky130_fd_sc_hd__clkinv_2
+xr1inv ref1 vssd vssd vddd vddd ref1b sky130_fd_sc_hd__clkinv_2
+
+* polarity and reference select, inverting
+xpol drive_in drive_inb pol_reg vssd vssd vddd vddd drive_polb sky130_fd_sc_hd__mux2i_1
+xmuxp ref0 ref1 sel vssd vssd vddd vddd demodb sky130_fd_sc_hd__mux2i_1
+xmuxn ref0b ref1b sel vssd vssd vddd vddd demod sky130_fd_sc_hd__mux2i_1
+
+* trim_done gates
+* A mux with a tied input gates all three paths, so chn can rest high (CH1 crossed until
+* trim_done) through the same cell that holds chp and drive_out low.
+xdgate vddd drive_polb trim_done vssd vssd vddd vddd drive_gated sky130_fd_sc_hd__mux2i_1
+xpgate vddd demodb trim_done vssd vssd vddd vddd chp_gated sky130_fd_sc_hd__mux2i_1
+xngate vssd demod trim_done vssd vssd vddd vddd chn_gated sky130_fd_sc_hd__mux2i_1
+
+* final drivers
+xdpre drive_gated vssd vssd vddd vddd drive_pre sky130_fd_sc_hd__clkinv_1
+xppre chp_gated vssd vssd vddd vddd chp_pre sky130_fd_sc_hd__clkinv_1
+xnpre chn_gated vssd vssd vddd vddd chn_pre sky130_fd_sc_hd__clkinv_1
+xdrive drive_pre vssd vssd vddd vddd drive_out sky130_fd_sc_hd__clkinv_8
+xchp chp_pre vssd vssd vddd vddd chp sky130_fd_sc_hd__clkinv_8
+xchn chn_pre vssd vssd vddd vddd chn sky130_fd_sc_hd__clkinv_8
+* about 140 fF, so that drive_out with its 50 fF outside load matches a chopper net
+* (CH1 and CH3 gates and wire, about 190 fF)
+xcdrive drive_out vssd sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * sequencer buffers
 xtd seq_trim_done vssd vssd vddd vddd trim_done sky130_fd_sc_hd__buf_2

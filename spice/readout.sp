@@ -35,7 +35,9 @@ cw_auxp auxp vssa 20f
 cw_auxn auxn vssa 20f
 cw_ripp ripp vssa 20f
 cw_ripn ripn vssa 20f
-cw_chp chp vssa 60f
-cw_chn chn vssa 60f
+* The chopper nets run from phase_logic to CH1 and to CH3. drive_out carries a matching
+* load inside phase_logic, so these two estimates set the drive-to-chopper skew.
+cw_chp chp vssa 150f
+cw_chn chn vssa 150f
 cw_cmp comp vssa 10f
 .ends readout
