@@ -121,7 +121,16 @@ SAR found code 0
   The first whole-circuit trim ran every bit to 0. phase_logic holds CH1 crossed (chp low) until trim_done, so a positive offset drives the integrator negative, while the sequencer kept a bit on comp = 1. The sequencer now keeps the trial bit on comp = 0, and its testbench models the crossed chopper.
 
 Falling-edge skew at ss
-  The drive_out to chp skew is 159 ps on the falling edge at ss_cold against a 100 ps budget, and chn lags chp by up to 250 ps (``blocks/phase_logic/timing.sp``). A weaker gate and a separate NAND for chn each made it worse. Still open.
+  The drive_out to chp skew was 159 ps on the falling edge at ss_cold against a 100 ps budget, and chn lagged chp by up to 250 ps (``blocks/phase_logic/timing.sp``). A weaker gate and a separate NAND for chn each made it worse. See the next two entries for the fix.
+
+Chopper drivers skewed against the heater drive
+  chp went through a nand2_4 and a clkinv_8 into the chopper net, drive_out through a nand2_4 and a clkinv_2 into 50 fF, and chn through a clkbuf_8 from the same NAND, so neither final stages nor loads matched, and pol high added an inverter to the drive path. drive_out, chp and chn now each pass a mux2i select, a mux2i trim_done gate, a clkinv_1 and a clkinv_8 into the same load, with a 140 fF MIM on drive_out standing in for a chopper net's gates and wire. chn has its own chain from inverted references, so the only designed difference is one clkinv_2. ``benches/chopper_skew.sp`` gives 42, 77 and 48 ps at tt, ss_cold and ff_hot.
+
+Non-inverting muxes and buffers pulled chp and chn apart
+  A first matched version used mux2 cells and clkbuf_8 drivers. Every stage slowed the same rising edge, so each path's rise and fall delays differed by 150 ps and chp crossed chn 212 ps apart at tt. Inverting muxes and a clkinv pair put the slow edges on alternate stages. The crossing is 49 ps at tt and 103 ps at ss_cold, where the weak high-Vt PMOS of the kit cells still lengthens every rising edge.
+
+Extracted kit cells stop at the deck's own level
+  With ``parasitics = "c"`` in a ``[[cell]]`` entry, signoff simulates the extracted layout only of kit cells that a deck instantiates itself. The cells inside phase_logic come from the kit's SPICE, which has no junction areas. When a deck also instantiates a cell of the same name, the extracted copy is written first and ngspice keeps the first definition, so phase_logic's buf_1 and buf_2 are extracted too. With every kit cell extracted, a run by hand gave 65, 114 and 66 ps of skew at tt, ss_cold and ff_hot, so ss_cold misses the 100 ps budget on layout (``signoff/pending``).
 
 Simulation
 ----------
@@ -131,3 +140,19 @@ Co-simulation stopped with a time-reversal error
 
 Clock edges set the run time
   In a 10-period profile, 2,200 of 3,000 time points sat on the 32 clock edges a period, and the kit buffer on the clock added about 40 % to the run time. The clock only feeds the sequencer's input bridge, so the benches drive it from a 1 ns source through 100 Ohm.
+
+Whole-circuit decks spent their time on clock edges
+  The convert deck took about 1,000 time points and 3,100 Newton iterations a drive period, two thirds of the points on the 32 edges of the 480 kHz clock, which reaches only the sequencer's input bridge. Each PULSE corner cuts the time step to a tenth of the gap to the next corner, so a 1 ns edge cut it to 0.03 ns and cost about 19 points. The clock edges now take 100 ns, device bypass is on, and the convert decks run at a 1 us maximum step and reltol 5e-3. The iterations a period fell by 1.6 times.
+
+A smooth clock made the sequencer late
+  A tanh-shaped clock with no corners cut the iterations by 2.2 times, but the input bridge sees a crossing only at the next analog time point, so with 1 us steps the comparator strobe came up to 840 ns after its clock edge, close to the drive edge that registers the bit. The clock keeps PULSE corners, which put a time point on every edge (strobe 22 to 60 ns after the edge).
+
+A 1 us maximum step moved the ripple figure
+  In the ripple deck a 1 us maximum step raised ripple_mv at tt from 2.6 to 3.7 mV and saved 4 % of the time, so the ripple deck keeps 100 ns.
+
+Leaving out the tran maximum step shrank the steps
+  Without a fourth tran argument ngspice caps the step at the print step (20 ns), and the convert deck took 2.3 times as many points. The maximum step is always given.
+
+KLU ran four times slower
+  A 20-period convert run with ``.options klu`` had not finished after 4 minutes, against about 1 minute with the default solver, so the decks keep the default.
+

@@ -109,3 +109,103 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - blocks phase_error
      - Target: lag within 3 mdeg of typical at every corner. The lag bench gives 11.5 to 24.5 mdeg against 14.5 mdeg at tt and 27 C, a 10.1 mdeg spread at ss_cold and -40 C, so the case holds and is open
      - ``lag`` row prints every corner and temperature; spread check pending
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed by reading its netlists, benches and CI waveforms and by short block runs. The plan for the reworked and drawn transconductor was then read once more (C1 to C4). Figures below are from the runs named; "extracted" means the drawn core's extracted netlist in every bench, "schematic" the netlists in ``spice/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 26 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - CH1 nearly off at ss_cold
+     - 16.1 kOhm a path at ss_cold against 1.39 kOhm at tt, 10 mdeg of the 10.3 mdeg lag spread
+     - blocks phase_error
+     - CH1 is four NMOS switches (w=12 l=0.15), about 1.2 kOhm at ss_cold and 0.3 kOhm at tt, and the transconductor's input pair is PMOS. The lag from the EMF still spreads by more than 3 mdeg, mostly through the pair's Cgg, which falls with temperature in weak inversion (``doc/attempts/lag_spread.rst``)
+     - ``lag_spread`` project row at every corner and at -40, 27 and 125 C (pending while missed)
+   * - B2
+     - psrr miss at ss_cold is systematic
+     - tail current 39 %/V, 51.1 dB with only the transconductor's supply moving
+     - blocks psrr
+     - Cascoded readout bias (0.3 to 0.6 %/V), cascoded DAC reference, regulated PMOS reference in the transconductor (every gm or trim current at most 1.8 %/V). psrr is met at tt and ff_hot and still missed at ss_cold, where the remaining term is inside the core (``doc/attempts/psrr.rst``)
+     - ``psrr`` row at every corner over 20 samples (pending at ss_cold); ``blocks/bias/supply.sp`` and ``blocks/transconductor/op.sp`` print every bias current's supply sensitivity
+   * - B3
+     - Mismatch of multiplied devices drawn from one unit
+     - input pair sigma 3.96 mV instead of 0.66 mV, trim codes 8 to 61
+     - row measured wrongly
+     - ``mult=N`` beside ``m=N`` on every matched device. In the extracted core each finger is its own device with its own draw (``doc/layout.rst``)
+     - ``offset_mismatch`` and ``psrr`` rows; ``make mismatch-ripple``
+   * - B4
+     - The trim does not follow temperature
+     - code found at 27 C off by -3.65 mV at 125 C, against about 0.9 mV of loop range
+     - blocks ripple in use
+     - The DAC current is one core unit plus V_GS / R, starved at the cold end, so the input-referred step varies by 1.5 to 2.4 % from -40 to 125 C instead of 38 % (``doc/attempts/retrim_over_temperature.rst``)
+     - ``make retrim-temperature``: the whole readout trimmed at one end of the range and run at the other, ripple under 60 mV pp (``doc/retrim_over_temperature.txt``)
+   * - B5
+     - Input noise 2.6 times the source's
+     - 41 to 47 nV/rtHz at 30 kHz, NMOS flicker
+     - loses margin
+     - PMOS pair (a third of the NMOS flicker at equal area) with degenerated NMOS sinks; 13.7 nV/rtHz at mid-code at tt. At the +16 mV code the bias lines' noise comes through the cancelled offset, and the figure sits near the 18 nV/rtHz target
+     - ``transconductor_noise`` project row; ``make noise-shares`` prints each device's share at tt (schematic)
+   * - B6
+     - Chopper clocks skewed
+     - drive_out to chp 159 ps at ss_cold, chn 250 ps behind chp
+     - loses margin
+     - drive_out, chp and chn each pass a mux2i select, a mux2i trim_done gate, a clkinv_1 and a clkinv_8 into matched loads. Kit cells that a deck instantiates are simulated from their extracted layout; those inside phase_logic are not, which signoff does not do (``signoff/pending``)
+     - ``chopper_skew`` project row at every corner, and tests of its measurement
+   * - B7
+     - function_reversed cannot fail at tt
+     - mu(45.5 deg) = 0.51, a dead pol pin reads -1.70 counts
+     - row can pass falsely
+     - The reversed conversion runs at ff_hot, where mu is 0.79 and a dead pol pin reads 13 counts where 51 are due
+     - ``function_reversed`` row at ff_hot; ``make dead-pol`` with ``tests/faults/dead_pol.patch`` (``doc/dead_pol.txt``)
+   * - B8
+     - Ripple figure passes a railed integrator
+     - an output at a rail has no second difference
+     - row can pass falsely
+     - The figure fails when outp - outn leaves plus or minus 1 V in the window or a chopper gap is not 135, 180 or 225 deg
+     - pytest cases with a railed, a missing, a glitched and a cut-short edge train
+   * - B9
+     - CI times out
+     - convert and convert_reversed past 20 minutes, ripple 29 of 30, CI 43 minutes
+     - blocks CI
+     - Clock edges of 100 ns (the clock feeds only the sequencer's bridge), device bypass, reltol 5e-3 and a 1 us step in the convert decks; 1.55 times less CPU a drive period, short of the 3 times aimed at. Bench limits set from measured times under load
+     - README benchmark table
+   * - B10
+     - Loose ends
+     - vg_cm judged nowhere; psrr sweep to 446 kHz; ripple OTA margin of 110 to 139 deg; summing-node loop unshown; no numpy in CI
+     - minor
+     - vg_cm judged while the integrator integrates linearly against its input range (``blocks/integrator/input_range.sp``); psrr sweeps from 0.5 Hz so 500 kHz is on the grid; the ripple OTA's loop is opened at its input gates, and its margin over 90 deg comes from CH3's on-resistance in series with Cfast, which turns the load resistive near crossover (with CH3 and the fast-mode switch 20 um wide the same bench gives 89.4 deg); the summing-node loop has a row; CI installs numpy
+     - ``vg_cm_low`` and ``vg_cm_high`` rows (pending at ss_cold); ``ripple_sum_cm_stability`` row; psrr row
+   * - C1
+     - The suggested cure for the trim drift was the circuit already in place
+     - DAC current and tail on one constant-gm core: a code carried from -40 to 125 C about 6 mV off
+     - blocks ripple in use
+     - The DAC current now falls with temperature against the main gm (B4)
+     - as B4
+   * - C2
+     - Meeting noise by gate area breaks the phase error
+     - 8 times the NMOS area: Cgg 1.8 pF a side, +8.6 and -7.7 mdeg at ss_cold and ff_hot
+     - blocks phase_error
+     - Noise by device type (PMOS pair), Cgg 0.24 pF a side; lag_spread measured from the EMF
+     - ``lag_spread`` and ``transconductor_noise`` rows
+   * - C3
+     - CI cannot hold its aim once the extracted core arrives
+     - ripple at 29 of 30 minutes under load, 370 more devices
+     - blocks a row by time-out
+     - Faster decks (B9), and one trim deck timed with the extracted core before its layout key landed: 45 s against 23 s on the schematic at tt
+     - README benchmark table
+   * - C4
+     - A re-trim in operation lands in counted periods
+     - fast mode to period 64 while the host counts from 32 after a toggle
+     - loses margin
+     - No re-trim in operation: the trim follows temperature instead (B4)
+     - ``make retrim-temperature``

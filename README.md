@@ -4,17 +4,19 @@ rosephase-readout is a phase-domain delta-sigma readout for a thermal-diffusivit
 
 ```
           10k              transconductor                  integrator
- filter --/\/\-- inp --+--[ NMOS pair ]--+-- CH1 --+-- vg --[ two-stage ]--+-- outp/outn --> comparator --> bitstream
- model  --/\/\-- inn --+  folded cascode |         |        [ Miller OTA ]  |                 (StrongARM
-                       [ aux pair ]<-----+         +------- 28 pF ---------+                  + SR latch)
+ filter --/\/\-- inp --+--[ PMOS pair ]--+-- CH1 --+-- vg --[ two-stage ]--+-- outp/outn --> comparator --> bitstream
+ model  --/\/\-- inn --+  folded cascode |  (NMOS) |        [ Miller OTA ]  |                 (StrongARM
+ (CM vdd/8)            [ aux pair ]<-----+         +------- 28 pF ---------+                  + SR latch)
                           ^                                                 |
                trim DAC --+-- 1/75 ---+                                     | Csense 10 fF (+5.1 pF fast)
                (6 bit, current         |                                    v
                 steering)              +--- ripple OTA + 70 pF <---- CH3 <--+
- ref0, ref1 --> mux (bitstream xor pol, registered on drive_in) --> chopper drivers (CH1 and CH3)
+ ref0, ref1 --> mux (bitstream xor pol, registered on drive_in) --> matched chopper drivers (CH1 and CH3)
  drive_in ----> xor pol, gated by trim_done --> drive_out (heater)
  clk, rst_n --> trim_sequencer (RTL, co-simulated) --> trim code, resets, fast mode, comparator strobe
 ```
+
+The transconductor's core (pair, folding branches, aux pair, CMFB sense and CH1) is drawn in layout and every bench simulates its extracted netlist; ``doc/layout.rst`` describes it.
 
 ## Results
 
@@ -68,30 +70,37 @@ One bench at one corner while designing: `signoff sim signoff/rosephase.toml BEN
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one leaf subcircuit a file (transconductor, trim_dac, integrator, ripple_loop, comparator, bias, phase_logic), the top level `readout.sp`, and the co-simulation wrapper of the sequencer |
+| `spice/` | one leaf subcircuit a file (transconductor_core, transconductor_bias, trim_dac, integrator, ripple_loop, comparator, bias, phase_logic), the top level `readout.sp`, the wrapper `transconductor.sp` that joins the transconductor's two leaves, and the co-simulation wrapper of the sequencer |
+| `layout/` | the Magic Tcl script that draws `transconductor_core` from the kit's device generators, and the generator of its picture |
 | `rtl/`, `tb/` | `trim_sequencer` in SystemVerilog, its d_cosim wrapper, and its Icarus testbench |
 | `benches/` | the signoff benches: plain ngspice decks, the filter model, and the generator of the opened loops for the stability bench |
-| `measure/` | the figures that the benches compute in Python (ripple, count error, residual offset) and the plot of a convert run |
-| `blocks/` | characterisation decks of each block, written for tt and run at another corner with `blocks/run_corner.sh blocks/BLOCK/DECK.sp ss` |
-| `signoff/` | the configuration, the locked limits (an unchanged copy), and `pending` |
-| `doc/` | design notes, the design review table, attempts at missed rows, and the results of the design-review make targets |
+| `measure/` | the figures that the benches compute in Python (ripple, count error, residual offset, virtual-ground level) and the plot of a convert run |
+| `blocks/` | characterisation decks of each block, written for tt and run at another corner with `blocks/run_corner.sh blocks/BLOCK/DECK.sp ss`, and the scripts of the crossed-corner and carried-trim runs |
+| `signoff/` | `rosephase.toml` (kind models, the whole readout), `transconductor.toml` (kind analog, the drawn core), the locked limits (unchanged copies), and `pending` |
+| `doc/` | the drawn core, design notes, the design review table, attempts at missed rows, and the results of the design-review make targets |
 | `tests/` | pytest tests, their cases, and the planted faults |
+
+`make build` compiles the sequencer, writes the opened loops of the stability bench and draws the core into `build/layout/transconductor_core.gds`; Magic's full DRC runs in the same script and a fault stops the build.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| trim | whole readout from reset, ripple loop off, references held so CH1 stays static; the residual comes from the integrator slope before and after a 1 mV input step 3 us after trim_done | offset_mv, done_periods, trim_code, vg_cm_min, vg_cm_max |
-| ripple | whole readout, 16 mV, filter signal off, 80 periods; second difference of outp - outn at every CH1 edge in periods 72 to 80 | ripple_mv |
+| trim | whole readout from reset, ripple loop off, references held so CH1 stays static; the residual comes from the integrator slope before and after a 1 mV input step 3 us after trim_done | offset_mv, done_periods, trim_code, vg_cm_min, vg_cm_max, and vg_cm_linear_min and _max while the integrator integrates within its linear range |
+| ripple | whole readout, 16 mV, filter signal off, 80 periods; second difference of outp - outn at every CH1 edge in periods 72 to 80, failed when the integrator leaves plus or minus 1 V or the edges are irregular | ripple_mv |
 | convert | whole readout, 16 mV, filter on, 160 periods; bits of periods 96 to 159 against 64 mu(phi) | count_error, power_mw |
-| convert_reversed | as convert with pol high from reset; the host's count is of bitstream xor pol | count_error |
-| lag, psrr | bias, transconductor with CH1 static, trim DAC at the code a SAR search in the deck finds for +16 mV, integrator held by a slow differential servo | lag_deg, psrr_db |
-| stability | loop gain of the integrator, its CMFB, the ripple OTA, its CMFB and the transconductor CMFB | five phase margins |
+| convert_reversed | as convert with pol high from reset, at ff_hot where mu is 0.79; the host's count is of bitstream xor pol | count_error |
+| lag, lag_spread, psrr, noise | bias, transconductor with CH1 static, trim DAC at the code a SAR search in the deck finds for +16 mV, integrator held by a slow differential servo; lag from the pins, lag_spread from the filter EMF less the fixed lag of tt at 27 C, psrr from 0.5 Hz to 500 kHz, noise from `.noise` without the filter's own 2 x 10 kOhm | lag_deg, lag_spread_mdeg, psrr_db, noise_nv_rthz |
+| chopper_skew | phase_logic alone with the CH1 and CH3 gates and wire on chp and chn; drive_out against each chopper edge, both edges, pol low and high | chopper_skew_ps, chopper_cross_ps |
+| stability | loop gain of the integrator, its CMFB, the ripple OTA, its CMFB, the ripple loop's summing-node common-mode loop and the transconductor CMFB | six phase margins |
 | startup | bias from a 10 us supply ramp | start_us |
+| lag (transconductor.toml) | the lag bench on the extracted core alone, every other block from its schematic | lag_deg |
 
-The filter model is a bench element. A tank tuned to 30 kHz picks the fundamental out of drive_out, and its capacitor voltage and inductor current give sin and cos, which are mixed to the phase -s sqrt(pi f / D(T)) of the temperature. So the signal's start, sign and phase all come from the heater drive, and the 16 mV offset and the 10 kOhm per side are present from t = 0.
+The filter model is a bench element. A tank tuned to 30 kHz picks the fundamental out of drive_out, and its capacitor voltage and inductor current give sin and cos, which are mixed to the phase -s sqrt(pi f / D(T)) of the temperature. So the signal's start, sign and phase all come from the heater drive, and the 16 mV offset and the 10 kOhm per side are present from t = 0. Its common mode is vdd/8, where the PMOS input pair has headroom at ss_cold.
 
-The clock reaches the readout from a 1 ns source through 100 Ohm, and every other input through a kit buffer. The convert benches run with `reltol=2e-3`, and the others at ngspice's default.
+The clock reaches the readout through 100 Ohm from a source with 100 ns edges, since it feeds only the sequencer's input bridge and 1 ns edges cost most of the time points. Every other input comes through a kit buffer with 1 ns edges. The convert benches run with `reltol=5e-3` and a 1 us maximum step, the others at ngspice's default tolerances, and every whole-circuit deck with device bypass.
+
+Design-review runs, each a make target that writes its results into `doc/`, failures too: `trim-sweep`, `mismatch-ripple`, `ripple-hot`, `crossed-corners` (each block's short decks at the crossed corners, and the benches with rows at ss_cold with 1.98 V and ff_hot with 1.62 V), `retrim-temperature` (the whole readout trimmed at one end of the temperature range and run at the other), `noise-shares` (each device's share of the input noise, schematic), `dead-pol` (the reversed conversion with a deliberate dead-pol patch) and `fixed-lag` (the committed fixed lag of the lag_spread bench).
 
 ## Benchmark
 
@@ -109,6 +118,8 @@ The clock reaches the readout from a 1 ns source through 100 Ohm, and every othe
 | `signoff` | the sign-off (installed on the machine) |
 | ngspice 45 | every simulation, with d_cosim running Icarus for the sequencer |
 | Icarus Verilog 13 | the sequencer's testbench and its co-simulation |
+| Magic 8.3 | the drawn core, from the kit's device generators, with its full DRC |
+| KLayout's Python module | the picture of the layout |
 | Python 3 with NumPy, pytest, matplotlib | measurements, tests, plots |
 
 The thesis that the design starts from is "A Phase-Domain Readout for Thermal-Diffusivity Based Temperature Sensors" (T. Kaur, MSc thesis, Delft University of Technology, 2024), in particular sections 2.4 and 2.5 on offset and the ripple-reduction loop.
