@@ -2,6 +2,7 @@
 """Ripple with a trim code found at one end of the temperature range and used at the other."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -97,16 +98,23 @@ def main():
     parser.add_argument("--corner", action="append", choices=CORNERS, help="default: all three")
     args = parser.parse_args()
 
-    report = ["# written by blocks/retrim_temperature.py (make retrim-temperature); schematic, no mismatch"]
-    failures = 0
-    for corner in args.corner or CORNERS:
-        report.append("")
-        report.append(f"## {corner}")
+    report = ["# written by blocks/retrim_temperature.py (make retrim-temperature); transconductor core extracted, no mismatch"]
+    corners = args.corner or CORNERS
+
+    def one(corner):
+        lines = ["", f"## {corner}"]
         try:
-            failures += run_corner(corner, report)
+            return run_corner(corner, lines), lines
         except RetrimError as error:
-            failures += 1
-            report.append(f"FAILED: {error}")
+            return 1, lines + [f"FAILED: {error}"]
+
+    # the corners run side by side, each one simulation at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        results = list(pool.map(one, corners))
+    failures = 0
+    for count, lines in results:
+        failures += count
+        report.extend(lines)
     report.append("")
     report.append(f"cases failed: {failures}")
     with open(args.out, "w") as handle:
