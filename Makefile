@@ -40,7 +40,7 @@ test: build logic-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(SIGNOFF_CONFIG)
+	signoff run $(SIGNOFF_CONFIG); status=$$?; signoff run signoff/transconductor.toml || status=1; exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

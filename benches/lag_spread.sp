@@ -1,7 +1,7 @@
 * lag_spread: phase of the integrator input current against the filter EMF at 30 kHz, less the fixed lag
 .param vos_mv=16
 * written by benches/fixed_lag.sh from the tt run at 27 C, do not edit by hand
-.param lag_fixed_mdeg=61.802
+.param lag_fixed_mdeg=67.669
 .csparam vdd_level={vdd}
 .csparam lag_fixed={lag_fixed_mdeg}
 .include ac_fixture.inc
