@@ -40,9 +40,8 @@ test: build logic-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(SIGNOFF_CONFIG); status=$$?; signoff run signoff/transconductor.toml || status=1; exit $$status
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	status=0; signoff run $(SIGNOFF_CONFIG) || status=1; signoff run signoff/transconductor.toml || status=1; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Design-review runs. Each writes its results, failures too, into doc/.
 TRIM_SWEEP_MV := 15,15.25,15.5,15.75,16,16.25,16.5,16.75,17
