@@ -6,6 +6,8 @@ The transconductor is split in two leaves. ``transconductor_core`` holds every d
 .. image:: transconductor_core.png
    :width: 60%
 
+The picture is made by ``layout/plot_layout.py`` from the GDS (``make doc/transconductor_core.png``). The cell is 112 by 282 um, 31,700 um2 as signoff measures it, with the NMOS rows (sink degeneration, sinks, NMOS cascodes, CH1, CMFB sense and tails) at the bottom and the PMOS rows (input pair, aux pair, tail, top sources, aux tails, CMFB top sources, PMOS cascodes) above.
+
 How it is drawn
 ---------------
 
@@ -44,7 +46,12 @@ Substrate tap bars run under every NMOS row, and every PMOS row has an n-tap bar
 The extracted netlist
 ---------------------
 
-``signoff`` extracts capacitance only. Each finger of a generated device comes out as a transistor of its own, with the finger's width and no ``mult``, and the drawn finger widths are wider than the schematic's units where that saved fingers (the input pair is drawn with 10 um fingers where the schematic has 5 um units). LVS compares the total width of parallel devices, so both views match. In a mismatch run every extracted finger takes its own draw with the sigma of its own area, and the fingers of one device average like the units of the real device. The schematic reaches the same spread by giving ``mult=N`` to its multiplied devices, so the offset and psrr samples of the two views have the same statistics but not the same draws.
+``signoff`` extracts capacitance only, and the extracted netlist holds 363 devices against the schematic's 30. Each finger of a generated device comes out as a transistor of its own, with the finger's width and no ``mult``, and the drawn finger widths are wider than the schematic's units where that saved fingers (the input pair is drawn with 10 um fingers where the schematic has 5 um units). LVS compares the total width of parallel devices, so both views match. In a mismatch run every extracted finger takes its own draw with the sigma of its own area, and the fingers of one device average like the units of the real device. The schematic reaches the same spread by giving ``mult=N`` to its multiplied devices, so the offset and psrr samples of the two views have the same statistics but not the same draws.
+
+Checks and figures
+------------------
+
+``signoff run signoff/transconductor.toml`` runs KLayout's DRC on one thread and Magic's full rules, LVS with netgen, the extraction, and the lag row on the extracted core alone (every other block from its schematic). ``signoff/rosephase.toml`` names the same GDS in a ``[[cell]]`` entry, so every bench of the whole readout simulates the extracted core. A trim run at tt took 45 s with it against 23 s on the schematic (``signoff sim signoff/rosephase.toml trim --corner tt --samples 0 --at vos_mv=16``, with and without ``--schematic``, side by side).
 
 The planted layout fault
 ------------------------
