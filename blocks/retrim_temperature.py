@@ -36,9 +36,13 @@ def sim(bench, corner, settings, out):
         command += ["--at", f"{name}={value}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).splitlines()
-    if result.returncode != 0:
-        raise RetrimError(" ".join(command) + " failed: " + " | ".join(lines[-3:]))
-    return " ".join(command), figures(lines, bench)
+    # A row that misses also makes signoff sim exit non-zero, so only a run without its
+    # figures counts as failed here.
+    try:
+        return " ".join(command), figures(lines, bench)
+    except RetrimError as error:
+        raise RetrimError(" ".join(command) + f" gave no figures (exit {result.returncode}): "
+                          + " | ".join(lines[-3:])) from error
 
 
 def trim_step_mv(corner):
