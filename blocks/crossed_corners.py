@@ -25,7 +25,8 @@ CROSSINGS = [
     ("ss_cold_passives_low", "ss", "low", "low", -40, 1.62),
 ]
 
-# the shortest characterisation deck of each block
+# The shortest characterisation deck of each block. phase_logic is judged by the
+# chopper_skew bench below, whose deck is shorter than its block deck.
 DECKS = [
     "blocks/bias/supply.sp",
     "blocks/transconductor/op.sp",
@@ -34,7 +35,6 @@ DECKS = [
     "blocks/integrator/transient.sp",
     "blocks/ripple_loop/swing.sp",
     "blocks/comparator/decide.sp",
-    "blocks/phase_logic/timing.sp",
 ]
 
 # signoff benches with rows, at the two crossings that a locked corner reaches with another supply
@@ -148,7 +148,8 @@ def run_deck(deck, crossing, work):
 
 
 def run_signoff(corner, supply, bench):
-    command = ["signoff", "sim", "signoff/rosephase.toml", bench, "--corner", corner, "--at", f"vdd={supply}"]
+    command = ["signoff", "sim", "signoff/rosephase.toml", bench, "--corner", corner, "--at", f"vdd={supply}",
+               "-j", "2", "--out", f"build/crossed/signoff_{corner}_{bench}"]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     except subprocess.TimeoutExpired:
