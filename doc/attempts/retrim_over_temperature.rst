@@ -81,7 +81,33 @@ As attempt 1, with four units into the diode and five sourced. At -40 C the resi
 
 The loop range at that temperature is in parentheses. Every carried offset is inside it, without mismatch. A fixed code moves by 0.39, 0.71 and 0.13 mV from -40 to 125 C at tt, ss and ff (-2.3, -4.3 and -0.8 uV/K). The block figure asked for the step to vary by less than about 1 %, and it still varies by 1.5 to 2.4 %. The remaining bend comes from the aux pair's compression at -40 C, whose tail current is set inside the transconductor.
 
-Status
-------
+Status of the first-cut design
+------------------------------
 
 The target is met on the schematic at tt, ss and ff without mismatch, with 0.37, 0.61 and 0.25 mV of margin left in the worse direction at tt, ss and ff. The block figure of about 1 % is not met. The codes in the table happen to sit near +16 mV, though, and a die whose code rounds the other way starts up to half a step (0.44 to 0.52 mV) off. Half a step plus the fixed-code drift reaches 0.87 mV at tt and 1.22 mV at ss, above the loop ranges of 0.84 and 0.91 mV. Taking the drift as linear in temperature, one code then holds over about 155 K at tt, 93 K at ss and the whole 165 K at ff. Most of the drift is between -40 and 27 C, so the hold step is longer from 27 C upwards. The carried case has not been run on the whole readout or over mismatch.
+
+After the transconductor rework
+-------------------------------
+
+The DAC current above was shaped against the first-cut transconductor (NMOS pair, aux pair injecting below the NMOS cascodes). The reworked transconductor has a PMOS pair whose gm and aux compression follow temperature differently, and with it the same DAC gives an input-referred step that varies by 10.1, 11.5 and 8.6 % from -40 to 125 C at tt, ss and ff (``blocks/transconductor/trim.sp`` through ``blocks/crossed_corners.py``, schematic; figures in ``build/retrim/CORNER/block``). The code found at -40 C leaves +1.23, +0.84 and +0.58 mV at 125 C, against loop ranges of 0.93, 0.98 and 0.89 mV, and the code found at 125 C leaves -0.88, -1.32 and -1.44 mV at -40 C, against 0.97, 1.02 and 0.92 mV.
+
+The whole readout was run with ``make retrim-temperature`` (extracted core, no mismatch), which trims at one end of the range and then steers the SAR onto that code at the other end (``benches/ripple_carried.sp``). Two of the six carried cases finished before the run was stopped to free the machine for CI, the others were not run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code found at -40 C, used at 125 C
+     - Code found at 125 C, used at -40 C
+   * - tt
+     - code 47 (46 at 125 C): ripple 31.2 mV pp, under 60
+     - not run
+   * - ff_hot
+     - code 48 (47 at 125 C): the integrator leaves plus or minus 1 V in the ripple window, failed
+     - not run
+   * - ss_cold
+     - not run (a first try stopped on a fault of the script, fixed since)
+     - not run
+
+Status
+  The target is missed with the reworked transconductor, and the DAC's temperature shape must be retuned against it (a fourth attempt, not made). From the block deck the fixed code drifts by 6.4 to 6.7 uV/K, so with the trim's own residual at its worst (half a step, 0.5 mV) a code holds over about 60 to 70 K at tt, ss and ff before it leaves the loop's range, and over about 120 K for the +16 mV code at tt, whose own residual is 0.11 mV. ``retrim_over_temperature`` stays in ``signoff/pending`` with these figures.

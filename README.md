@@ -20,38 +20,44 @@ The transconductor's core (pair, folding branches, aux pair, CMFB sense and CH1)
 
 ## Results
 
-Every figure in the first table comes from `.ci/run` on a clean clone of commit 6a12601 on 2026-12-20, whose `signoff run` ended in SIGNOFF OPEN (earlier clean-clone runs of commits 164749b and 10845e3 gave the same figures) (every failing item is in `signoff/pending`). All figures are from the schematic, since no block is drawn yet. The limits are the specification's. Power at ss_cold and ff_hot is printed by the convert bench but judged at tt only, so it stands in parentheses.
+The extracted columns come from `.ci/run` on a clean clone of commit 6bc1625 on 2026-12-20 (`signoff run` of both configurations: `rosephase` ended in SIGNOFF OPEN with every failing row in `signoff/pending`, `transconductor` in SIGNOFF PASS). In that run every bench simulates the drawn transconductor core from its extracted layout and every other block from its schematic. The schematic column comes from `signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0` on the same netlists (build/schematic_run), and the psrr entry there from `signoff sim signoff/rosephase.toml psrr --corner C --samples 20` on the schematic before the core was drawn, with the same bias and core netlists. The limits are the specification's; rows marked "project" are the project's own. Power at ss_cold and ff_hot is printed by the convert bench but judged at tt only.
 
-| Row | Limit | tt | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 125 C) | Status |
-|---|---|---|---|---|---|
-| offset, -16 / 0 / +16 mV injected (mV) | within 1 | 0.278 / 0.261 / 0.258 | -0.329 / 0.230 / -0.155 | -0.120 / 0.319 / -0.530 | met |
-| offset_mismatch, 20 samples x 3 offsets (mV) | within 1 | -0.529 to 0.622 | | | met |
-| trim_time (drive periods) | at most 8 | 3.21 | 3.21 | 3.21 | met |
-| ripple, periods 72 to 80 (mV pp) | under 60 | 1.71 | 4.05 | 10.07 | met |
-| ripple_stretch (mV pp) | under 20 | 1.71 | 4.05 | 10.07 | met (stretch) |
-| lag at 30 kHz, at -40 / 27 / 125 C (deg) | under 0.15 | 0.0142 / 0.0145 / 0.0144 | 0.0245 / 0.0194 / 0.0180 | 0.0115 / 0.0119 / 0.0119 | met |
-| psrr, worst of 20 samples (dB) | at least 60 | 65.3 | 50.0 | 67.3 | missed at ss_cold (pending) |
-| power, heater excluded (mW) | at most 2.4 | 1.136 | (0.717) | (1.837) | met at tt |
-| function_typical, count error (counts) | within 3 | 0.30 (33 of 32.70) | | | met |
-| function, count error (counts) | within 3 | 0.30 | -0.13 (20 of 20.13) | 0.16 (51 of 50.84) | met |
-| function_reversed (project row), pol high (counts) | within 3 | 0.30 | | | met |
-| integrator phase margin, worst of three temperatures (deg) | at least 45 | 54.7 | 60.0 | 49.6 | met |
-| integrator CMFB phase margin (deg) | at least 45 | 70.3 | 76.4 | 63.3 | met |
-| ripple OTA phase margin (deg) | at least 45 | 110.7 | 116.0 | 109.5 | met |
-| ripple OTA CMFB phase margin (deg) | at least 45 | 94.5 | 95.9 | 94.0 | met |
-| transconductor CMFB phase margin (deg) | at least 45 | 77.3 | 78.5 | 76.0 | met |
-| bias start-up, from the start of the ramp (us) | at most 20 | 7.24 | 8.11 | 6.56 | met |
-| phase_error, model_agreement, logic and flow rows | | | | | not built (pending) |
+| Row | Limit | tt | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 125 C) | Schematic, tt / ss_cold / ff_hot | Status |
+|---|---|---|---|---|---|---|
+| offset, -16 / 0 / +16 mV injected (mV) | within 1 | 0.05 to 0.47 | 0.14 to 0.36 | -0.50 to 0.26 | 0.04 to 0.51 / 0.24 to 0.30 / 0.26 to 0.28 | met |
+| offset_mismatch, 20 samples x 3 offsets (mV) | within 1 | -0.53 to 0.55 | | | | met |
+| trim_time (drive periods) | at most 8 | 3.21 | 3.21 | 3.21 | 3.21 | met |
+| ripple, periods 72 to 80 (mV pp) | under 60 | 5.79 | 4.69 | 13.57 | | met, stretch (20) met too |
+| lag at 30 kHz, -40 to 125 C (deg) | under 0.15 | 0.0129 to 0.0143 | 0.0158 to 0.0179 | 0.0108 to 0.0120 | 0.0124 to 0.0142 / 0.0154 to 0.0187 / 0.0102 to 0.0116 | met |
+| lag_spread from the EMF, -40 to 125 C (mdeg, project) | within 3 of 67.669 | -2.51 to 3.35 | -0.17 to 6.31 | -3.84 to 1.73 | -8.52 to -2.23 / -6.07 to 1.67 / -9.99 to -4.10 (against the extracted fixed lag) | missed (pending) |
+| psrr, worst of 20 samples (dB) | at least 60 | 60.4 | 44.5 | 62.2 | 64.1 / 46.4 / 61.4 | missed at ss_cold (pending) |
+| transconductor_noise at 30 kHz, +16 mV code (nV/rtHz, project) | at most 18 | 18.9 | 16.8 | 20.4 | 18.8 / 16.8 / 20.4 | missed at tt and ff_hot (pending) |
+| power, heater excluded (mW) | at most 2.4 | 1.283 | | | | met |
+| function_typical, count error (counts) | within 3 | 0.30 | | | | met |
+| function, count error (counts) | within 3 | 0.30 | 1.87 | 2.16 | | met |
+| function_reversed, pol high, at ff_hot (counts, project) | within 3 | | | 1.16 | | met |
+| chopper_skew, drive_out to each CH1 gate (ps, project) | at most 100 | 42 | 77 | 48 | | met (kit cells inside phase_logic not extracted, pending) |
+| vg_cm_low / vg_cm_high through the SAR while linear (V, project) | at least 0.70 / at most 1.00 | 0.786 / 0.827 | 0.697 / 1.277 | 0.876 / 0.927 | 0.804 / 0.848, 0.722 / 1.075, 0.884 / 0.937 | missed at ss_cold (pending) |
+| integrator phase margin, worst of three temperatures (deg) | at least 45 | 54.5 | 59.0 | 50.1 | | met |
+| integrator CMFB phase margin (deg) | at least 45 | 70.1 | 76.7 | 63.0 | | met |
+| ripple OTA phase margin (deg) | at least 45 | 109.2 | 115.2 | 107.4 | | met |
+| ripple OTA CMFB phase margin (deg) | at least 45 | 94.3 | 95.8 | 93.8 | | met |
+| summing-node common-mode loop margin (deg, project) | at least 45 | 91.4 | 91.4 | 91.3 | | met |
+| transconductor CMFB phase margin (deg) | at least 45 | 93.6 | 93.5 | 89.2 | | met |
+| bias start-up, from the start of the ramp (us) | at most 20 | 6.63 | 7.84 | 5.54 | | met |
+| lag on the drawn core alone (`transconductor.toml`, deg) | under 0.15 | | | | | met, 0.0108 to 0.0179 |
+| phase_error, model_agreement, logic and flow rows | | | | | | not built (pending) |
 
-The planted start-up fault (`tests/faults/bias_startup_slip.patch`) is caught by `bias_startup` at every corner (60 us, the bias never starts).
+The drawn core passes KLayout's DRC, Magic's full rules and LVS, and its planted layout fault (`tests/faults/core_sink_swap.patch`) is caught by LVS. The planted start-up fault (`tests/faults/bias_startup_slip.patch`) is caught by `bias_startup` at every corner. With the deliberate dead-pol patch, the reversed conversion at ff_hot counts 12 where 50.8 are due (`make dead-pol`, `doc/dead_pol.txt`).
 
-Design-review runs, each from its make target on the same design (schematic):
+Design-review runs, each from its make target, on the extracted core unless marked:
 
 | Run | Result |
 |---|---|
-| `make trim-sweep`, +15 to +17 mV in 0.25 mV steps | residual -0.41 to +0.35 mV at ss_cold and -0.53 to +0.52 mV at ff_hot |
-| `make mismatch-ripple`, 20 samples at tt | 1.4 to 14.4 mV pp |
-| `make ripple-hot`, ripple loop alone at ff_hot for 100 ms | summing nodes held between 0.2667 and 0.2672 V |
+| `make retrim-temperature` | stopped after two of six cases to free the machine for CI: at tt the code found at -40 C gave 31.2 mV pp at 125 C, at ff_hot it left the integrator's range (`doc/attempts/retrim_over_temperature.rst`) |
+| `make crossed-corners` | `doc/crossed_corners.txt`, summarised in `doc/crossed_corners.rst` |
+| `make noise-shares` (schematic) | the pair 30 % of the noise power at tt, the sinks 11 %, the bias lines, the readout's bias and the trim DAC about half (`doc/noise_shares.txt`) |
+| `make mismatch-ripple`, `make trim-sweep`, `make ripple-hot` | not rerun after the rework; their files in `doc/` are from the first-cut design |
 
 ## Using it
 
@@ -106,10 +112,13 @@ Design-review runs, each a make target that writes its results into `doc/`, fail
 
 | What | Figure | How it was measured |
 |---|---|---|
-| whole-circuit deck at tt, seconds per drive period | 3.6 s | `signoff sim signoff/rosephase.toml convert --corner tt`: 572 s for 160 periods, one core, with reltol 2e-3 |
-| the same under the full CI load | about 7 s | the convert runs took about 20 minutes each inside the CI run, sharing 8 cores with the other benches |
-| CI wall time | 19 min 37 s to 25 min 22 s, 20 min 37 s in the final run | `.ci/run` on three clean clones, 8 cores (the longest shared the machine with two profiling runs of ngspice) |
-| longest single bench | convert, 9.5 min alone at tt | the same `signoff sim` run |
+| CPU time a drive period, old and new deck side by side | 9.8 s and 6.3 s, 1.55 times less | 20 periods of convert at tt, the deck of the first landing and the new one run at the same time on a loaded machine, schematic core |
+| trim run with the drawn core | 45 s extracted against 23 s schematic | `signoff sim signoff/rosephase.toml trim --corner tt --samples 0 --at vos_mv=16`, with and without `--schematic`, side by side, before the layout key landed |
+| longest bench under the full CI load | ripple at ff_hot, 27.3 min of its 60; convert_reversed 26.0 and convert 25.8 of their 70 | the CI run above, from each run's files |
+| CI wall time on a clean clone | 52 min 1 s on 8 cores | the CI run above; the machine also ran two carried-trim and one crossed-corner simulation for its first 30 minutes |
+| CPU time of the whole run | 248 CPU minutes, about 124 minutes on 2 cores | user and system time of the same run, halved |
+
+CI misses its 30-minute aim on 8 cores and would not fit 120 minutes on 2 (`signoff/pending`, ci_time). The drawn core doubled the time of a trim run, and 69 trim runs are the largest share of the CPU time.
 
 ## Tools
 
