@@ -90,6 +90,12 @@ PMOS summing pair could not bias near 0.6 V
 Ripple OTA gain below 60 dB
   The output CMFB senses through 2 x 6 MOhm of res_high_po, and that load limits the gain to about 54.5 dB. A MOS sense pair cannot cover plus or minus 0.5 V a side at 1.62 V. This is still open (see ``signoff/pending``).
 
+Virtual grounds leave the integrator's input range at ss_cold
+  Judged while the integrator integrates in the SAR, the virtual grounds reach 0.697 and 1.28 V at ss_cold, against 0.70 V, where the integrator's tail keeps 75 % of its current, and 1.00 V, where its input pair leaves saturation (``blocks/integrator/input_range.sp``). The low end is the transconductor's CMFB level of 4/9 of vdda, 0.72 V, which the NMOS-only CH1 needs low; the high end is the common-mode recovery after each SAR reset, slower than a reset clock at ss_cold. The trim still lands within 0.5 mV there. Still open (``signoff/pending``).
+
+Trim shape tuned to the first transconductor
+  The DAC current's temperature shape was fitted to the first-cut NMOS pair. The reworked PMOS pair changes how the main and aux gm follow temperature, and the input-referred step now varies by 8.6 to 11.5 % from -40 to 125 C, so a code carried over the whole range leaves the loop's range at ff_hot. Still open (``doc/attempts/retrim_over_temperature.rst``).
+
 Summing-node loop margin read 0.5 deg at ss_cold
   The first opening of the summing-node common-mode loop brought the sense gates their DC level through a 1e15 H inductor. At -40 C the loop's pA-level injection is weaker than the current through that inductor, and the bench read an L-C resonance as a crossing at 3.2 Hz with 0.5 deg of margin. The gates now take their DC level from a buffered low-pass, which loads the summing nodes with nothing, and the margin is 91.3 to 91.7 deg at every corner and temperature.
 

@@ -147,8 +147,8 @@ The first landing was reviewed by reading its netlists, benches and CI waveforms
      - The trim does not follow temperature
      - code found at 27 C off by -3.65 mV at 125 C, against about 0.9 mV of loop range
      - blocks ripple in use
-     - The DAC current is one core unit plus V_GS / R, starved at the cold end, so the input-referred step varies by 1.5 to 2.4 % from -40 to 125 C instead of 38 % (``doc/attempts/retrim_over_temperature.rst``)
-     - ``make retrim-temperature``: the whole readout trimmed at one end of the range and run at the other, ripple under 60 mV pp (``doc/retrim_over_temperature.txt``)
+     - The DAC current is one core unit plus V_GS / R, starved at the cold end, so with the first-cut transconductor the input-referred step varied by 1.5 to 2.4 % from -40 to 125 C instead of 38 %. With the reworked PMOS pair it varies by 8.6 to 11.5 %, and a carried code misses the loop's range at ff_hot; the DAC shape must be retuned (``doc/attempts/retrim_over_temperature.rst``, pending)
+     - ``make retrim-temperature``: the whole readout trimmed at one end of the range and run at the other; tt gave 31.2 mV pp with the -40 C code at 125 C, ff_hot failed the ripple window
    * - B5
      - Input noise 2.6 times the source's
      - 41 to 47 nV/rtHz at 30 kHz, NMOS flicker
