@@ -45,7 +45,7 @@ The extracted columns come from `.ci/run` on a clean clone of commit 6bc1625 on 
 | summing-node common-mode loop margin (deg, project) | at least 45 | 91.4 | 91.4 | 91.3 | | met |
 | transconductor CMFB phase margin (deg) | at least 45 | 93.6 | 93.5 | 89.2 | | met |
 | bias start-up, from the start of the ramp (us) | at most 20 | 6.63 | 7.84 | 5.54 | | met |
-| lag on the drawn core alone (`transconductor.toml`, deg) | under 0.15 | | | | | met, 0.0108 to 0.0179 |
+| lag on the drawn core alone (`transconductor.toml`, deg) | under 0.15 | 0.0129 to 0.0143 | 0.0158 to 0.0179 | 0.0108 to 0.0120 | | met |
 | phase_error, model_agreement, logic and flow rows | | | | | | not built (pending) |
 
 The drawn core passes KLayout's DRC, Magic's full rules and LVS, and its planted layout fault (`tests/faults/core_sink_swap.patch`) is caught by LVS. The planted start-up fault (`tests/faults/bias_startup_slip.patch`) is caught by `bias_startup` at every corner. With the deliberate dead-pol patch, the reversed conversion at ff_hot counts 12 where 50.8 are due (`make dead-pol`, `doc/dead_pol.txt`).
