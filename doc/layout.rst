@@ -34,12 +34,12 @@ Matching structures:
      - A B B A, one row
    * - NMOS and PMOS cascodes
      - A B A B A B
-   * - top sources, CMFB top sources
-     - A B B A
+   * - top sources, aux tails, CMFB top sources
+     - A B B A, the tail in two rows of two units
    * - CH1
      - the four switches in one row, the chp pair outside and the chn pair inside, a grounded dummy at each end
    * - sink degeneration
-     - two arrays of 34 res_high_po units, A beside B
+     - two arrays of 35 res_high_po units, A beside B
 
 Substrate tap bars run under every NMOS row, and every PMOS row has an n-tap bar in its well. Tap bars under the wide PMOS rows span the whole well, because Magic's latch-up rule (LU.3) wants an n-tap within 15 um of every p-diffusion.
 
