@@ -35,7 +35,9 @@ Matching structures:
    * - NMOS and PMOS cascodes
      - A B A B A B
    * - top sources, aux tails, CMFB top sources
-     - A B B A, the tail in two rows of two units
+     - A B B A
+   * - tail
+     - two rows of two units
    * - CH1
      - the four switches in one row, the chp pair outside and the chn pair inside, a grounded dummy at each end
    * - sink degeneration
