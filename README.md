@@ -20,7 +20,7 @@ The transconductor's core (pair, folding branches, aux pair, CMFB sense and CH1)
 
 ## Results
 
-The extracted columns come from `.ci/run` on a clean clone of commit 6bc1625 on 2026-12-20 (`signoff run` of both configurations: `rosephase` ended in SIGNOFF OPEN with every failing row in `signoff/pending`, `transconductor` in SIGNOFF PASS). In that run every bench simulates the drawn transconductor core from its extracted layout and every other block from its schematic. The schematic column comes from `signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0` on the same netlists (build/schematic_run), and the psrr entry there from `signoff sim signoff/rosephase.toml psrr --corner C --samples 20` on the schematic before the core was drawn, with the same bias and core netlists. The limits are the specification's; rows marked "project" are the project's own. Power at ss_cold and ff_hot is printed by the convert bench but judged at tt only.
+The extracted columns come from `.ci/run` on a clean clone of commit 6632c00 on 2026-12-20, which gave the same figures as an earlier clean-clone run of 6bc1625 (`signoff run` of both configurations: `rosephase` ended in SIGNOFF OPEN with every failing row in `signoff/pending`, `transconductor` in SIGNOFF PASS). In that run every bench simulates the drawn transconductor core from its extracted layout and every other block from its schematic. The schematic column comes from `signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0` on the same netlists (build/schematic_run), and the psrr entry there from `signoff sim signoff/rosephase.toml psrr --corner C --samples 20` on the schematic before the core was drawn, with the same bias and core netlists. The limits are the specification's; rows marked "project" are the project's own. Power at ss_cold and ff_hot is printed by the convert bench but judged at tt only.
 
 | Row | Limit | tt | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 125 C) | Schematic, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -114,11 +114,11 @@ Design-review runs, each a make target that writes its results into `doc/`, fail
 |---|---|---|
 | CPU time a drive period, old and new deck side by side | 9.8 s and 6.3 s, 1.55 times less | 20 periods of convert at tt, the deck of the first landing and the new one run at the same time on a loaded machine, schematic core |
 | trim run with the drawn core | 45 s extracted against 23 s schematic | `signoff sim signoff/rosephase.toml trim --corner tt --samples 0 --at vos_mv=16`, with and without `--schematic`, side by side, before the layout key landed |
-| longest bench under the full CI load | ripple at ff_hot, 27.3 min of its 60; convert_reversed 26.0 and convert 25.8 of their 70 | the CI run above, from each run's files |
-| CI wall time on a clean clone | 52 min 1 s on 8 cores | the CI run above; the machine also ran two carried-trim and one crossed-corner simulation for its first 30 minutes |
-| CPU time of the whole run | 248 CPU minutes, about 124 minutes on 2 cores | user and system time of the same run, halved |
+| longest bench under the full CI load | convert_reversed and convert at ff_hot, 23.9 and 23.8 min of their 70; ripple at ff_hot 14.7 of its 60 | the CI run of 6632c00, from each run's files |
+| CI wall time on a clean clone | 35 min 26 s on 8 cores | the CI run of 6632c00, alone on the machine (the run of 6bc1625 took 52 min beside other simulations) |
+| CPU time of the whole run | 193 CPU minutes, about 97 minutes on 2 cores | user and system time of the run of 6632c00, halved |
 
-CI misses its 30-minute aim on 8 cores and would not fit 120 minutes on 2 (`signoff/pending`, ci_time). The drawn core doubled the time of a trim run, and 69 trim runs are the largest share of the CPU time.
+CI misses its 30-minute aim on 8 cores by about 5 minutes (`signoff/pending`, ci_time), and its CPU time fits 120 minutes on 2 cores with little margin. The drawn core doubled the time of a trim run, and 69 trim runs are the largest share of the CPU time.
 
 ## Tools
 
