@@ -8,6 +8,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import crossed_corners  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/rosephase.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -49,12 +53,11 @@ def trim_step_mv(corner):
     """Input-referred trim step at both temperature ends, from the transconductor's trim deck."""
     deck = os.path.join(ROOT, "blocks", "transconductor", "trim.sp")
     work = os.path.join(ROOT, "build", "retrim", corner, "block")
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "blocks", "crossed_corners.py"),
-                             "--deck", deck, "--corner", corner, "--work", work],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RetrimError(f"trim deck at {corner} failed: {result.stdout[-300:]} {result.stderr[-300:]}")
-    values = dict(FIGURE.findall(result.stdout.replace(" = ", "=")))
+    chosen = [entry for entry in crossed_corners.CORNERS if entry[0] == corner]
+    ok, lines = crossed_corners.run_deck(deck, chosen[0], work)
+    if not ok:
+        raise RetrimError(f"trim deck at {corner} failed: {' | '.join(lines[-3:])}")
+    values = dict(line.split(" = ", 1) for line in lines if " = " in line)
     steps = {}
     for temp, key in ((COLD, "trim_lsb_uv_at_-40"), (HOT, "trim_lsb_uv_at_125")):
         if key not in values:
