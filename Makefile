@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/rosephase.toml
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all build layout setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag clean
+.PHONY: all build layout setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag pol-toggle clean
 
 all: build
 
@@ -80,6 +80,12 @@ noise-shares: build
 	echo "# written by make noise-shares; schematic, tt" > doc/noise_shares.txt
 	signoff sim $(SIGNOFF_CONFIG) noise_shares --corner tt --schematic --out $(BUILD)/noise_shares \
 	  >> doc/noise_shares.txt 2>&1; echo "exit status $$?" >> doc/noise_shares.txt
+
+# pol toggled by the host inside one conversion at tt: count errors of both halves
+pol-toggle: build
+	echo "# written by make pol-toggle: convert_toggle at tt" > doc/pol_toggle.txt
+	signoff sim $(SIGNOFF_CONFIG) convert_toggle --corner tt --out $(BUILD)/pol_toggle \
+	  >> doc/pol_toggle.txt 2>&1; echo "exit status $$?" >> doc/pol_toggle.txt
 
 # The fixed lag of the lag_spread bench, from its own run at tt and 27 C
 fixed-lag: build

@@ -60,6 +60,24 @@ def convert(reversed_polarity=False):
     print(f"count_error = {error:.3f}")
 
 
+def convert_toggle():
+    data = waves("convert_toggle.dat")
+    time = rm.column(data, "time")
+    bitstream = rm.column(data, "bitstream")
+    phase = rm.filter_phase_deg(environment("SIGNOFF_TEMP"))
+    toggles = rm.crossings(time, rm.column(data, "pol"), half_supply())
+    if len(toggles) != 1 or not 160 < (toggles[0] - FIRST_EDGE_S) / rm.PERIOD_S < 161:
+        raise rm.MeasureError(f"pol toggled {len(toggles)} times, not once in period 160")
+
+    # the host reads bitstream xor pol, and pol is high in the second half
+    halves = (("pol_low", 96, 159, 0), ("pol_high", 193, 256, 1))
+    for name, first, last, pol in halves:
+        bits = rm.period_bits(time, bitstream, FIRST_EDGE_S, first, last, half_supply()) ^ pol
+        print(f"count_{name} = {int(bits.sum())}")
+        print(f"count_error_{name} = {rm.count_error(bits, phase):.3f}")
+    print(f"count_expected = {64 * rm.ones_fraction(phase):.3f}")
+
+
 def trim():
     data = waves("trim.dat")
     time = rm.column(data, "time")
@@ -89,7 +107,8 @@ def trim():
 
 def main(argv):
     benches = {"ripple": ripple, "convert": convert, "trim": trim,
-               "convert_reversed": lambda: convert(reversed_polarity=True)}
+               "convert_reversed": lambda: convert(reversed_polarity=True),
+               "convert_toggle": convert_toggle}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: post.py {'|'.join(benches)}", file=sys.stderr)
         return 2
