@@ -5,12 +5,13 @@
 
 * The host toggles pol 0.3 of a period after the drive edge of period 160, away from the
 * rising edge of drive_in where the readout registers it. It counts periods 96 to 159 with
-* pol low and 193 to 256 with pol high, and drops the 32 periods after the toggle.
+* pol low and 193 to 256 with pol high, and drops the 32 periods after the toggle. The edge
+* takes 100 ns, since the vector's times are written with six digits.
 .control
 set num_threads=1
 let t_drive = 1 / 30e3
 let toggle_at = 10u + 160.3 * t_drive
-let toggle_done = toggle_at + 1n
+let toggle_done = toggle_at + 100n
 let pol_high = @vsupply[dc]
 alter @vpol[pwl] = [ 0 0 $&toggle_at 0 $&toggle_done $&pol_high ]
 save v(bitstream) v(xreadout.outp) v(xreadout.outn) v(trim_done) v(pol)
