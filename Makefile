@@ -2,6 +2,8 @@
 SIGNOFF_CONFIG := signoff/rosephase.toml
 PYTHON ?= python3
 BUILD := build
+# cores for the design-review runs
+SIM_JOBS ?= $(shell nproc)
 
 .PHONY: all build layout setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag pol-toggle clean
 
@@ -50,7 +52,7 @@ trim-sweep: build
 	for corner in ss_cold ff_hot; do \
 	  rm -f $(BUILD)/signoff/rosephase.sim.trim/spec/values.csv; \
 	  echo "# written by make trim-sweep" > doc/trim_sweep_$$corner.txt; \
-	  signoff sim $(SIGNOFF_CONFIG) trim --corner $$corner --samples 0 --at vos_mv=$(TRIM_SWEEP_MV) \
+	  signoff sim $(SIGNOFF_CONFIG) -j $(SIM_JOBS) trim --corner $$corner --samples 0 --at vos_mv=$(TRIM_SWEEP_MV) \
 	    >> doc/trim_sweep_$$corner.txt 2>&1; echo "exit status $$?" >> doc/trim_sweep_$$corner.txt; \
 	  echo "# written by make trim-sweep" > doc/trim_sweep_$$corner.csv; \
 	  cat $(BUILD)/signoff/rosephase.sim.trim/spec/values.csv >> doc/trim_sweep_$$corner.csv; \
@@ -58,12 +60,12 @@ trim-sweep: build
 
 mismatch-ripple: build
 	echo "# written by make mismatch-ripple" > doc/mismatch_ripple.txt
-	signoff sim $(SIGNOFF_CONFIG) ripple --corner tt --samples 20 >> doc/mismatch_ripple.txt 2>&1; \
+	signoff sim $(SIGNOFF_CONFIG) -j $(SIM_JOBS) ripple --corner tt --samples 20 >> doc/mismatch_ripple.txt 2>&1; \
 	  echo "exit status $$?" >> doc/mismatch_ripple.txt
 
 ripple-hot: build
 	echo "# written by make ripple-hot" > doc/ripple_hot.txt
-	signoff sim $(SIGNOFF_CONFIG) ripple_hot --corner ff_hot >> doc/ripple_hot.txt 2>&1; \
+	signoff sim $(SIGNOFF_CONFIG) -j $(SIM_JOBS) ripple_hot --corner ff_hot >> doc/ripple_hot.txt 2>&1; \
 	  echo "exit status $$?" >> doc/ripple_hot.txt
 
 # Each block's short decks at the crossed corners, and the benches with rows at the locked
@@ -84,7 +86,7 @@ noise-shares: build
 # pol toggled by the host inside one conversion at tt: count errors of both halves
 pol-toggle: build
 	echo "# written by make pol-toggle: convert_toggle at tt" > doc/pol_toggle.txt
-	signoff sim $(SIGNOFF_CONFIG) convert_toggle --corner tt --out $(BUILD)/pol_toggle \
+	signoff sim $(SIGNOFF_CONFIG) -j $(SIM_JOBS) convert_toggle --corner tt --out $(BUILD)/pol_toggle \
 	  >> doc/pol_toggle.txt 2>&1; echo "exit status $$?" >> doc/pol_toggle.txt
 
 # The fixed lag of the lag_spread bench, from its own run at tt and 27 C
