@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/rosephase.toml
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all build layout setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag clean
+.PHONY: all build layout model setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag clean
 
 all: build
 
@@ -12,8 +12,8 @@ setup:
 
 include rtl/Makefile.inc
 
-# co-simulated trim sequencer, the opened loops of the stability bench and the drawn core
-build: $(RTL_BUILD)/trim_sequencer_cosim.vvp $(BUILD)/stability/open_loops.inc layout
+# co-simulated trim sequencer, the opened loops of the stability bench, the drawn core and the model
+build: $(RTL_BUILD)/trim_sequencer_cosim.vvp $(BUILD)/stability/open_loops.inc layout model
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -25,6 +25,19 @@ $(BUILD)/layout/transconductor_core.gds: layout/transconductor_core.tcl
 # picture of the drawn core for the datasheet
 doc/transconductor_core.png: $(BUILD)/layout/transconductor_core.gds layout/plot_layout.py
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py $< $@
+
+# Real-number model of the filter and the readout, with the run host of model/run_model.py.
+# model/model.f lists the model's sources for any other bench built around readout_model.
+MODEL_BUILD := $(BUILD)/model
+MODEL_SOURCES := $(shell cat model/model.f)
+
+model: $(MODEL_BUILD)/model_bench
+
+$(MODEL_BUILD)/model_bench: model/model.f $(MODEL_SOURCES) model/model_bench.sv
+	mkdir -p $(MODEL_BUILD)
+	verilator --binary --timing -j 2 -Wno-ZERODLY -MAKEFLAGS OPT_FAST=-O2 --top-module model_bench \
+	  -Mdir $(MODEL_BUILD)/obj -o ../model_bench -f model/model.f model/model_bench.sv \
+	  > $(MODEL_BUILD)/build.log 2>&1 || { tail -20 $(MODEL_BUILD)/build.log; exit 1; }
 
 $(BUILD)/stability/open_loops.inc: benches/open_loops.py spice/integrator.sp spice/ripple_loop.sp
 	$(PYTHON) benches/open_loops.py --out $@
