@@ -21,22 +21,23 @@ module filter_model
   // The EMF is (amp_pp / 2) sin(w (t - t_rise) - phi), locked to the last rising edge of
   // the drive, so pol (which moves that edge by half a period) inverts it. As a phasor on
   // absolute time that is (amp_pp / 2) exp(j (-pi/2 - w t_rise - phi)).
+  // The signal stops one period after the last rising edge of the drive (reset, trim_done
+  // low again, or the long half-period at a pol toggle).
   always @(posedge drive) begin
     last_rise = $realtime;
     driven = 1'b1;
+    fork
+      begin
+        #(1.05 / f_drive);
+        if ($realtime - last_rise > 1.0 / f_drive) driven = 1'b0;
+      end
+    join_none
   end
 
   always_comb begin
     automatic real angle = -0.5 * Pi - omega() * last_rise - filter_phase_rad();
     emf_re = driven ? 0.5 * amp_pp * $cos(angle) : 0.0;
     emf_im = driven ? 0.5 * amp_pp * $sin(angle) : 0.0;
-  end
-
-  // The signal dies when the drive stops (reset, or trim_done low again).
-  always begin
-    wait (driven);
-    #(1.5 / f_drive);
-    if ($realtime - last_rise > 1.25 / f_drive) driven = 1'b0;
   end
 
   // source noise
