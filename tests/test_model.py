@@ -138,16 +138,19 @@ def test_linear_lag_of_the_typed_parameters():
 
 # model runs
 
-def test_ideal_model_reads_the_filter_phase(tmp_path):
+@pytest.mark.parametrize("ripple_gain", [0.013333, 0.0])
+def test_ideal_model_reads_the_filter_phase(tmp_path, ripple_gain):
     # With no lag, delay, leak or charge and gains of 1e30, a 1 s conversion must read the
-    # filter phase less the ripple loop's lead atan(f_c / f).
-    params = run_model.read_parameters(IDEAL)
-    run = run_model.run_binary(IDEAL, str(tmp_path / "ideal"), run_model.CONVERSION_PERIODS, 16e-3, 500e-6,
+    # filter phase less the ripple loop's lead atan(f_c / f), and the filter phase itself
+    # when the loop's path to the aux pair is cut.
+    path = edited(tmp_path, IDEAL, replace("dac_ripple_gain", ripple_gain))
+    params = run_model.read_parameters(path)
+    run = run_model.run_binary(path, str(tmp_path / "ideal"), run_model.CONVERSION_PERIODS, 16e-3, 500e-6,
                                False, 1, run_model.TOGGLE_PERIOD)
     first = run_model.SETTLED_PERIOD + run_model.DROPPED_PERIODS
     phase, halves = run_model.conversion_phase_deg(run["bits"], run["pol"], run_model.TOGGLE_PERIOD, first,
                                                    run_model.CONVERSION_PERIODS - 1, run_model.DROPPED_PERIODS)
-    rate = 90e-6 * 0.013333 * 10e-15 / (28e-12 * 70e-12)
+    rate = 90e-6 * ripple_gain * 10e-15 / (28e-12 * 70e-12)
     lead_deg = math.degrees(math.atan(rate / (2 * math.pi * 30e3)))
     expected = rm.filter_phase_deg(params["temp_c"]) - lead_deg
     assert abs(phase - expected) * 1e3 < 0.2
