@@ -18,7 +18,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - tt, +16 mV: up to 0.85 mV left against 0.51 mV of loop range
      - blocks ripple
      - The plan's fixed half-LSB level offset does not round, because the same DAC compares and cancels (design notes). A half unit now sits at auxn during the search and moves to auxp at trim_done, so the search compares half an LSB below the kept level.
-     - ``offset`` and ``offset_mismatch`` rows (trim bench at -16, 0 and +16 mV); ``make trim-sweep``, quarter-LSB steps from 15 to 17 mV at ss_cold and ff_hot: residuals from -0.41 to +0.35 mV and from -0.53 to +0.52 mV (``doc/trim_sweep_ss_cold.csv``, ``doc/trim_sweep_ff_hot.csv``)
+     - ``offset`` and ``offset_mismatch`` rows (trim bench at -16, 0 and +16 mV); ``make trim-sweep``, quarter-LSB steps from 15 to 17 mV at ss_cold and ff_hot on the extracted core: residuals from -0.40 to +0.46 mV and from -0.50 to +0.50 mV (``doc/trim_sweep_ss_cold.csv``, ``doc/trim_sweep_ff_hot.csv``)
    * - 2
      - Trim span and LSB track absolute temperature
      - ss_cold, +16 mV plus the transconductor's own offset: span too short
