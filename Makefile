@@ -12,8 +12,9 @@ setup:
 
 include rtl/Makefile.inc
 
-# co-simulated trim sequencer, the opened loops of the stability bench and the drawn core
-build: $(RTL_BUILD)/trim_sequencer_cosim.vvp $(BUILD)/stability/open_loops.inc layout
+# routed and co-simulated trim sequencer, its bench around the model, the opened loops of the
+# stability bench and the drawn core
+build: $(GATES_BUILD)/trim_sequencer_cosim.vvp $(LOGIC_BUILD)/logic_bench $(BUILD)/stability/open_loops.inc layout
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -30,9 +30,9 @@ Xbdone done_src 0 0 vddd vddd seq_trim_done sky130_fd_sc_hd__buf_1
 * The bitstream input stays low, so pol low selects ref0 and pol high selects ref1.
 Xlogic vddd 0 rst_n drive_in pol ref0 ref1 0
 + seq_trim_done 0 0 0 0
-+ 0 0 0 0 0 0
++ 0 0 0 0 0 0 0
 + drive_out chp chn bitstream trim_done int_rst int_rstb rip_rst rip_rstb fast fastb cmp_clk
-+ d0 d1 d2 d3 d4 d5 phase_logic
++ d0 d1 d2 d3 d4 d5 trim_limit phase_logic
 
 * chopper loads: on each net two CH1 switches (transconductor) and two CH3 switches
 * (ripple loop), plus wire

@@ -48,7 +48,7 @@ Xfilter drive_out vstep inp inn filter_model vdd={vdd} vos_mv={vos_mv} amp_uv={a
 
 * readout and its loads
 Xreadout vdda 0 vddd 0 inp inn clk drive_in ref0 ref1 pol rst_n rrl_en
-+ drive_out bitstream trim_done code0 code1 code2 code3 code4 code5 readout
++ drive_out bitstream trim_done code0 code1 code2 code3 code4 code5 trim_limit readout
 Cdrive drive_out 0 50f
 Cbit bitstream 0 20f
 Cdone trim_done 0 20f
@@ -58,3 +58,4 @@ Ccode2 code2 0 10f
 Ccode3 code3 0 10f
 Ccode4 code4 0 10f
 Ccode5 code5 0 10f
+Climit trim_limit 0 10f

@@ -5,6 +5,8 @@
 // hold a 6-bit SAR trim of the auxiliary transconductor (one reset clock, two integration clocks
 // and a comparator strobe per bit), and from period 3 on the readout converts with one strobe per
 // drive period, on phase 15, while the ripple loop runs in fast mode until period 64 if enabled.
+// trim_limit rises with trim_done when the SAR ended on code 0 or 63, where the offset may lie
+// beyond the trim's span.
 module trim_sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,6 +14,7 @@ module trim_sequencer (
     input  logic       drive_in,
     input  logic       rrl_en,
     output logic       trim_done,
+    output logic       trim_limit,
     output logic       int_rst,
     output logic       rip_rst,
     output logic       fast,
@@ -22,12 +25,14 @@ module trim_sequencer (
   localparam int FastPeriods = 64;
 
   // drive edge detection
+  // Both registers reset high, so a drive_in that is already high when reset is released is
+  // not taken for a rise. The counters would otherwise align to the release.
   logic drive_sync, drive_prev, drive_rise;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      drive_sync <= 1'b0;
-      drive_prev <= 1'b0;
+      drive_sync <= 1'b1;
+      drive_prev <= 1'b1;
     end else begin
       drive_sync <= drive_in;
       drive_prev <= drive_sync;
@@ -88,23 +93,25 @@ module trim_sequencer (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      aligned   <= 1'b0;
-      phase     <= 4'd0;
-      period    <= 7'd0;
-      trim_done <= 1'b0;
-      int_rst   <= 1'b1;
-      rip_rst   <= 1'b1;
-      fast      <= 1'b0;
-      strobe    <= 1'b0;
+      aligned    <= 1'b0;
+      phase      <= 4'd0;
+      period     <= 7'd0;
+      trim_done  <= 1'b0;
+      trim_limit <= 1'b0;
+      int_rst    <= 1'b1;
+      rip_rst    <= 1'b1;
+      fast       <= 1'b0;
+      strobe     <= 1'b0;
     end else begin
-      aligned   <= aligned_next;
-      phase     <= phase_next;
-      period    <= period_next;
-      trim_done <= done_next;
-      int_rst   <= !(done_next || (sar_next && integrating(step_next)));
-      rip_rst   <= !(done_next && rrl_en);
-      fast      <= done_next && rrl_en && period_next < 7'(FastPeriods);
-      strobe    <= done_next ? phase_next == 4'd15 : sar_next && sar_strobe(step_next);
+      aligned    <= aligned_next;
+      phase      <= phase_next;
+      period     <= period_next;
+      trim_done  <= done_next;
+      trim_limit <= done_next && (code == 6'd0 || code == 6'd63);
+      int_rst    <= !(done_next || (sar_next && integrating(step_next)));
+      rip_rst    <= !(done_next && rrl_en);
+      fast       <= done_next && rrl_en && period_next < 7'(FastPeriods);
+      strobe     <= done_next ? phase_next == 4'd15 : sar_next && sar_strobe(step_next);
     end
   end
 

@@ -8,7 +8,7 @@
 // is the i-th node of the instance's list.
 module trim_sequencer_cosim (
     input  logic [0:4]  pins_in,
-    output logic [0:10] pins_out
+    output logic [0:11] pins_out
 );
 
   trim_sequencer sequencer (
@@ -22,7 +22,8 @@ module trim_sequencer_cosim (
       .rip_rst  (pins_out[2]),
       .fast     (pins_out[3]),
       .strobe   (pins_out[4]),
-      .code     ({pins_out[10], pins_out[9], pins_out[8], pins_out[7], pins_out[6], pins_out[5]})
+      .code     ({pins_out[10], pins_out[9], pins_out[8], pins_out[7], pins_out[6], pins_out[5]}),
+      .trim_limit(pins_out[11])
   );
 
 endmodule

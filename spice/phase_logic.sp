@@ -2,9 +2,9 @@
 
 .subckt phase_logic vddd vssd rst_n drive_in pol ref0 ref1 q
 + seq_trim_done seq_int_rst seq_rip_rst seq_fast seq_strobe
-+ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5
++ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5 seq_trim_limit
 + drive_out chp chn bitstream trim_done int_rst int_rstb rip_rst rip_rstb fast fastb cmp_clk
-+ d0 d1 d2 d3 d4 d5
++ d0 d1 d2 d3 d4 d5 trim_limit
 
 * registers
 xbitreg drive_in q rst_n vssd vssd vddd vddd bit_reg sky130_fd_sc_hd__dfrtp_1
@@ -63,5 +63,6 @@ xd2 seq_code2 vssd vssd vddd vddd d2 sky130_fd_sc_hd__buf_1
 xd3 seq_code3 vssd vssd vddd vddd d3 sky130_fd_sc_hd__buf_1
 xd4 seq_code4 vssd vssd vddd vddd d4 sky130_fd_sc_hd__buf_1
 xd5 seq_code5 vssd vssd vddd vddd d5 sky130_fd_sc_hd__buf_1
+xtl seq_trim_limit vssd vssd vddd vddd trim_limit sky130_fd_sc_hd__buf_2
 
 .ends

@@ -4,7 +4,7 @@
 .include transconductor.sp
 
 .subckt readout vdda vssa vddd vssd inp inn clk drive_in ref0 ref1 pol rst_n rrl_en
-+ drive_out bitstream trim_done code0 code1 code2 code3 code4 code5
++ drive_out bitstream trim_done code0 code1 code2 code3 code4 code5 trim_limit
 
 * bias
 xbias vdda vssa ib_gm ib_int ib_rip ib_dac bias
@@ -18,12 +18,12 @@ xcmp vdda vssa outp outn cmp_clk comp compb comparator
 
 * logic
 xseq clk rst_n comp drive_in rrl_en seq_trim_done seq_int_rst seq_rip_rst seq_fast seq_strobe
-+ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5 trim_sequencer_cosim
++ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5 seq_trim_limit trim_sequencer_cosim
 xlogic vddd vssd rst_n drive_in pol ref0 ref1 comp
 + seq_trim_done seq_int_rst seq_rip_rst seq_fast seq_strobe
-+ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5
++ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5 seq_trim_limit
 + drive_out chp chn bitstream trim_done int_rst int_rstb rip_rst rip_rstb fast fastb cmp_clk
-+ code0 code1 code2 code3 code4 code5 phase_logic
++ code0 code1 code2 code3 code4 code5 trim_limit phase_logic
 
 * estimated wire loads between the blocks
 * The input pins end in the drawn transconductor core, whose extraction carries their wiring.

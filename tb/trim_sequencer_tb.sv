@@ -12,7 +12,7 @@ module trim_sequencer_tb;
   logic       comp = 1'b0;
   logic       drive_in = 1'b0;
   logic       rrl_en = 1'b1;
-  logic       trim_done, int_rst, rip_rst, fast, strobe;
+  logic       trim_done, trim_limit, int_rst, rip_rst, fast, strobe;
   logic [5:0] code;
 
   trim_sequencer dut (.*);
@@ -23,7 +23,7 @@ module trim_sequencer_tb;
 
   task automatic fail(input string what);
     failures++;
-    $display("FAIL at %0t ns: %s", $time, what);
+    $display("FAIL at %0t: %s", $time, what);
   endtask
 
   // clocks
@@ -57,9 +57,11 @@ module trim_sequencer_tb;
   // unknowns after reset
   // A reduction XOR is used because $isunknown of a concatenation misreads in Icarus 13.
   always @(posedge clk or negedge clk) begin
-    if (rst_n && (^{trim_done, int_rst, rip_rst, fast, strobe, code}) === 1'bx) begin
+    if (rst_n && (^{trim_done, trim_limit, int_rst, rip_rst, fast, strobe, code}) === 1'bx) begin
       reset_unknowns++;
-      if (reset_unknowns <= 5) $display("unknown output at %0t ns: %b %b %b %b %b %b", $time, trim_done, int_rst, rip_rst, fast, strobe, code);
+      if (reset_unknowns <= 5)
+        $display("unknown output at %0t: %b %b %b %b %b %b %b", $time, trim_done, trim_limit, int_rst, rip_rst, fast,
+                 strobe, code);
     end
   end
 
@@ -84,6 +86,7 @@ module trim_sequencer_tb;
 
   always @(posedge clk) begin
     if (checking) begin
+      if (trim_limit !== 1'b0 && trim_done !== 1'b1) fail("trim_limit without trim_done");
       if (strobe === 1'b1) begin
         strobes_in_period++;
         if (strobe_seen) fail("strobe wider than one clock");
@@ -97,8 +100,10 @@ module trim_sequencer_tb;
     end
   end
 
-  task automatic run_trim(input real offset, input logic enable);
+  // release_high releases the reset while drive_in is high, in the middle of a drive pulse
+  task automatic run_trim(input real offset, input logic enable, input logic release_high = 1'b0);
     logic [5:0] expected, frozen;
+    logic       at_end;
     offset_mv = offset;
     rrl_en = enable;
     periods = -1;
@@ -106,9 +111,11 @@ module trim_sequencer_tb;
     checking = 1'b0;
     rst_n = 1'b0;
     #(ClockNs * 3.3);
-    if (code !== 6'b100000 || trim_done !== 1'b0 || int_rst !== 1'b1 || rip_rst !== 1'b1 || strobe !== 1'b0)
+    if (code !== 6'b100000 || trim_done !== 1'b0 || trim_limit !== 1'b0 || int_rst !== 1'b1 || rip_rst !== 1'b1
+        || strobe !== 1'b0)
       fail("outputs during reset");
-    @(negedge drive_in);
+    if (release_high) @(posedge drive_in);
+    else @(negedge drive_in);
     #(ClockNs * 2.3);
     rst_n = 1'b1;
     checking = 1'b1;
@@ -128,6 +135,8 @@ module trim_sequencer_tb;
         break;
       end
     if (code !== expected) fail($sformatf("offset %0.2f mV: code %b, expected %b", offset, code, expected));
+    at_end = expected == 6'd0 || expected == 6'd63;
+    if (trim_limit !== at_end) fail($sformatf("offset %0.2f mV: trim_limit %b with code %b", offset, trim_limit, code));
     frozen = code;
 
     repeat (2) @(posedge drive_in);
@@ -143,10 +152,13 @@ module trim_sequencer_tb;
     repeat (2) @(posedge clk);
     if (fast !== 1'b0) fail("fast after period 64");
     if (code !== frozen) fail("code changed after trim");
-    $display("offset %6.2f mV rrl_en %b: code %b", offset, enable, code);
+    if (trim_limit !== at_end) fail("trim_limit changed after trim");
+    $display("offset %6.2f mV rrl_en %b release_high %b: code %b trim_limit %b", offset, enable, release_high, code,
+             trim_limit);
   endtask
 
   initial begin
+    $timeformat(-9, 1, " ns", 0);
     run_trim(0.0, 1'b1);
     run_trim(16.0, 1'b1);
     run_trim(-16.0, 1'b0);
@@ -155,6 +167,11 @@ module trim_sequencer_tb;
     run_trim(40.0, 1'b0);
     run_trim(-40.0, 1'b1);
     run_trim(30.0, 1'b1);
+    run_trim(30.8, 1'b0);
+    run_trim(-29.3, 1'b1);
+    run_trim(-30.8, 1'b1);
+    run_trim(16.0, 1'b1, 1'b1);
+    run_trim(-40.0, 1'b0, 1'b1);
     $display("reset_unknowns = %0d", reset_unknowns);
     $display("failures = %0d", failures);
     if (failures != 0 || reset_unknowns != 0) $fatal(1, "trim_sequencer_tb failed");

@@ -36,13 +36,13 @@ bp inp 0 v = v(cm) + 0.5 * v(dm)
 bn inn 0 v = v(cm) - 0.5 * v(dm)
 
 xseq clk rst_n q drive_in rrl_en seq_trim_done seq_int_rst seq_rip_rst seq_fast seq_strobe
-+ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5 trim_sequencer_cosim
++ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5 seq_trim_limit trim_sequencer_cosim
 
 xlogic vdd 0 rst_n drive_in pol ref0 ref1 q
 + seq_trim_done seq_int_rst seq_rip_rst seq_fast seq_strobe
-+ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5
++ seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5 seq_trim_limit
 + drive_out chp chn bitstream trim_done int_rst int_rstb rip_rst rip_rstb fast fastb cmp_clk
-+ d0 d1 d2 d3 d4 d5 phase_logic
++ d0 d1 d2 d3 d4 d5 trim_limit phase_logic
 
 xcmp vdd 0 inp inn cmp_clk q qb comparator
 
@@ -62,9 +62,10 @@ cd2 d2 0 10f
 cd3 d3 0 10f
 cd4 d4 0 10f
 cd5 d5 0 10f
+ctl trim_limit 0 10f
 cbit bitstream 0 10f
 
-.save v(vdd) v(drive_in) v(trim_done) v(cmp_clk) v(int_rst) v(chp) v(drive_out) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dm)
+.save v(vdd) v(drive_in) v(trim_done) v(cmp_clk) v(int_rst) v(chp) v(drive_out) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(trim_limit) v(dm)
 
 .control
 tran 1n 205u 0 10n
@@ -82,9 +83,10 @@ let code = 0
 let code = code + (v(d0)[length(v(d0)) - 1] gt half) + 2 * (v(d1)[length(v(d1)) - 1] gt half)
 let code = code + 4 * (v(d2)[length(v(d2)) - 1] gt half) + 8 * (v(d3)[length(v(d3)) - 1] gt half)
 let code = code + 16 * (v(d4)[length(v(d4)) - 1] gt half) + 32 * (v(d5)[length(v(d5)) - 1] gt half)
+let limit = v(trim_limit)[length(v(trim_limit)) - 1] gt half
 * one strobe lasts one clock, so the integral counts strobes
 let strobe_count_trim = strobes_trim / (v(vdd)[0] / 480k)
 let strobe_count_run = strobes_run / (v(vdd)[0] / 480k)
-print done_periods strobe_count_trim strobe_count_run code
+print done_periods strobe_count_trim strobe_count_run code limit
 .endc
 .end

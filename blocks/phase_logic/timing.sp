@@ -30,9 +30,9 @@ xbpol pol_src 0 0 vdd vdd pol sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 rst_n drive_in pol ref0 ref1 q
 + done_src int_src int_src done_src drive_src
-+ code_src code_src code_src code_src code_src code_src
++ code_src code_src code_src code_src code_src code_src code_src
 + drive_out chp chn bitstream trim_done int_rst int_rstb rip_rst rip_rstb fast fastb cmp_clk
-+ d0 d1 d2 d3 d4 d5 phase_logic
++ d0 d1 d2 d3 d4 d5 trim_limit phase_logic
 
 * loads: chopper gates, heater driver input, comparator clock and switch gates
 cchp chp 0 200f
@@ -48,6 +48,7 @@ cfa fast 0 20f
 cfab fastb 0 20f
 cd0 d0 0 10f
 cd5 d5 0 10f
+ctl trim_limit 0 10f
 
 .save v(drive_in) v(ref0) v(ref1) v(drive_out) v(chp) v(chn) v(bitstream) v(vdd) v(d0) v(int_rst) v(int_rstb)
 
