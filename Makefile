@@ -14,8 +14,9 @@ setup:
 
 include rtl/Makefile.inc
 
-# co-simulated trim sequencer, the opened loops of the stability bench, the drawn core and the model
-build: $(RTL_BUILD)/trim_sequencer_cosim.vvp $(BUILD)/stability/open_loops.inc layout model
+# routed and co-simulated trim sequencer, its bench around the model, the model, the opened
+# loops of the stability bench and the drawn core
+build: $(GATES_BUILD)/trim_sequencer_cosim.vvp $(LOGIC_BUILD)/logic_bench model $(BUILD)/stability/open_loops.inc layout
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

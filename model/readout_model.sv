@@ -111,12 +111,9 @@ module readout_model (
       .rip_rst  (rip_rst),
       .fast     (fast),
       .strobe   (strobe),
-      .code     (code)
+      .code     (code),
+      .trim_limit(trim_limit)
   );
-
-  // Stand-in for the sequencer's trim_limit output until rtl/trim_sequencer.sv has it:
-  // connect .trim_limit(trim_limit) above and delete this assign then.
-  assign trim_limit = trim_done && (code == 6'd0 || code == 6'd63);
 
   phase_logic_model phase_logic (
       .rst_n    (rst_n),
