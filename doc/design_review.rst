@@ -48,7 +48,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - ff_hot: leakage walks them out of range in 0.2 to 0.3 s
      - blocks the main figure in use
      - Input common-mode loop that senses both summing nodes and can source or sink into each
-     - ``make ripple-hot``: the ripple loop alone at ff_hot for 100 ms held its summing nodes between 0.2667 and 0.2672 V, with no mismatch sample (``doc/ripple_hot.txt``); the model's leakage (pending)
+     - ``make ripple-hot``: the ripple loop alone at ff_hot for 100 ms held its summing nodes between 0.2666 and 0.2672 V, with no mismatch sample, rerun on the current ripple loop (``doc/ripple_hot.txt``); the model's leakage (pending)
    * - 7
      - Filter model gated by trim_done, so the trim never saw the offset
      - any corner, +16 mV: trim finds mid-scale
