@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/rosephase.toml
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all build layout setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag clean
+.PHONY: all build layout setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag model-fixed-lag clean
 
 all: build
 
@@ -84,6 +84,11 @@ noise-shares: build
 # The fixed lag of the lag_spread bench, from its own run at tt and 27 C
 fixed-lag: build
 	sh benches/fixed_lag.sh
+
+# The model's fixed lag, from the blocks characterised at tt through signoff
+model-fixed-lag: build
+	signoff sim $(SIGNOFF_CONFIG) model_characterise --corner tt --out $(BUILD)/model_fixed_lag
+	$(PYTHON) model/fixed_lag.py $(BUILD)/model_fixed_lag/spec/model_characterise/tt/parameters.txt model/fixed_lag.txt
 
 # The reversed conversion with a deliberate dead-pol patch, in a copy of the project. The
 # conversion runs at ff_hot, where mu is 0.79, so a polarity that never reaches the logic
