@@ -5,7 +5,7 @@ BUILD := build
 # cores for the design-review runs
 SIM_JOBS ?= $(shell nproc)
 
-.PHONY: all build layout model setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag pol-toggle clean
+.PHONY: all build layout model setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag model-fixed-lag pol-toggle clean
 
 all: build
 
@@ -106,6 +106,11 @@ pol-toggle: build
 # The fixed lag of the lag_spread bench, from its own run at tt and 27 C
 fixed-lag: build
 	sh benches/fixed_lag.sh
+
+# The model's fixed lag, from the blocks characterised at tt through signoff
+model-fixed-lag: build
+	signoff sim $(SIGNOFF_CONFIG) model_characterise --corner tt --out $(BUILD)/model_fixed_lag
+	$(PYTHON) model/fixed_lag.py $(BUILD)/model_fixed_lag/spec/model_characterise/tt/parameters.txt model/fixed_lag.txt
 
 # The reversed conversion with a deliberate dead-pol patch, in a copy of the project. The
 # conversion runs at ff_hot, where mu is 0.79, so a polarity that never reaches the logic
