@@ -279,8 +279,8 @@ def comparator_noise(density, integration_s):
 def chopper_timing(delays):
     """drive_delay, chopper_delay and chopper_cross from the twelve edge delays of the timing deck."""
     values = need(delays, TIMING_NAMES, "timing")
-    if any(not (0 < value < 5e-9) for value in values):
-        raise CharacteriseError("a phase_logic delay is missing or outside 0 to 5 ns")
+    if any(not (0 < value < 25e-9) for value in values):
+        raise CharacteriseError("a phase_logic delay is missing or outside 0 to 25 ns")
     drive = [delays[f"drive_{edge}_pol{pol}"] for pol in (0, 1) for edge in ("rise", "fall")]
     chopper = [delays[f"{net}_{edge}_pol{pol}"] for pol in (0, 1) for net in ("chp", "chn")
                for edge in ("rise", "fall")]

@@ -31,9 +31,9 @@ Xbrst rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
 Xbref ref_src 0 0 vddd vddd ref0 sky130_fd_sc_hd__buf_4
 Xlogic vddd 0 rst_n 0 0 ref0 0 0
 + hi 0 seq_rip_rst 0 0
-+ @CODE_NETS@
++ @CODE_NETS@ 0
 + drive_out chp chn bitstream trim_done int_rst int_rstb rip_rst rip_rstb fast fastb cmp_clk
-+ d0 d1 d2 d3 d4 d5 phase_logic
++ d0 d1 d2 d3 d4 d5 trim_limit phase_logic
 Cdrive drive_out 0 50f
 Cw_chp chp 0 150f
 Cw_chn chn 0 150f

@@ -3,9 +3,11 @@
 .include "@NETLIST@"
 .option num_threads=1
 
-* The drive period is 20 ns to keep the run short. Static CMOS delays do not depend on it.
-.param t_drive=20n edge=1n
-.param first_edge=5n pol_at=10n
+* The drive period is 100 ns to keep the run short. Static CMOS delays do not depend on it,
+* and each window leaves room for a delay of 25 ns. At 200 ns the ref0 fall of the first
+* period stopped the run with a time step too small.
+.param t_drive=100n edge=1n
+.param first_edge=25n pol_at=50n
 
 * supplies
 Vsupply vsup 0 {vdd}
@@ -32,9 +34,9 @@ Xbdone done_src 0 0 vddd vddd seq_trim_done sky130_fd_sc_hd__buf_2
 * The bitstream input stays low, so pol low selects ref0 and pol high selects ref1.
 Xlogic vddd 0 rst_n drive_in pol ref0 ref1 0
 + seq_trim_done 0 0 0 0
-+ 0 0 0 0 0 0
++ 0 0 0 0 0 0 0
 + drive_out chp chn bitstream trim_done int_rst int_rstb rip_rst rip_rstb fast fastb cmp_clk
-+ d0 d1 d2 d3 d4 d5 phase_logic
++ d0 d1 d2 d3 d4 d5 trim_limit phase_logic
 
 * chopper loads: two CH1 and two CH3 switches on each net, and the readout's wire estimate
 xl1 vcm chp vcm 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 m=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
@@ -53,23 +55,23 @@ Cdone trim_done 0 20f
 set num_threads=1
 set numdgt=12
 save v(drive_in) v(ref0) v(ref1) v(drive_out) v(chp) v(chn) v(vddd)
-tran 10p 66n 0 40p
+tran 10p 330n 0 40p
 let half = 0.5 * v(vddd)[0]
 
 * pol is low in the first period and high in the third, one period after the register took it
-meas tran drive_rise_pol0 trig v(drive_in) val=half rise=1 td=4n targ v(drive_out) val=half rise=1 td=4n
-meas tran drive_fall_pol0 trig v(drive_in) val=half fall=1 td=14n targ v(drive_out) val=half fall=1 td=14n
-meas tran chp_rise_pol0 trig v(ref0) val=half rise=1 td=10n targ v(chp) val=half rise=1 td=10n
-meas tran chp_fall_pol0 trig v(ref0) val=half fall=1 td=20n targ v(chp) val=half fall=1 td=20n
-meas tran chn_fall_pol0 trig v(ref0) val=half rise=1 td=10n targ v(chn) val=half fall=1 td=10n
-meas tran chn_rise_pol0 trig v(ref0) val=half fall=1 td=20n targ v(chn) val=half rise=1 td=20n
+meas tran drive_rise_pol0 trig v(drive_in) val=half rise=1 td=20n targ v(drive_out) val=half rise=1 td=20n
+meas tran drive_fall_pol0 trig v(drive_in) val=half fall=1 td=70n targ v(drive_out) val=half fall=1 td=70n
+meas tran chp_rise_pol0 trig v(ref0) val=half rise=1 td=50n targ v(chp) val=half rise=1 td=50n
+meas tran chp_fall_pol0 trig v(ref0) val=half fall=1 td=100n targ v(chp) val=half fall=1 td=100n
+meas tran chn_fall_pol0 trig v(ref0) val=half rise=1 td=50n targ v(chn) val=half fall=1 td=50n
+meas tran chn_rise_pol0 trig v(ref0) val=half fall=1 td=100n targ v(chn) val=half rise=1 td=100n
 
 * With pol high drive_out rises on the falling edge of drive_in.
-meas tran drive_rise_pol1 trig v(drive_in) val=half fall=1 td=54n targ v(drive_out) val=half rise=1 td=54n
-meas tran drive_fall_pol1 trig v(drive_in) val=half rise=1 td=44n targ v(drive_out) val=half fall=1 td=44n
-meas tran chp_rise_pol1 trig v(ref1) val=half rise=1 td=52n targ v(chp) val=half rise=1 td=52n
-meas tran chp_fall_pol1 trig v(ref1) val=half fall=1 td=62n targ v(chp) val=half fall=1 td=62n
-meas tran chn_fall_pol1 trig v(ref1) val=half rise=1 td=52n targ v(chn) val=half fall=1 td=52n
-meas tran chn_rise_pol1 trig v(ref1) val=half fall=1 td=62n targ v(chn) val=half rise=1 td=62n
+meas tran drive_rise_pol1 trig v(drive_in) val=half fall=1 td=270n targ v(drive_out) val=half rise=1 td=270n
+meas tran drive_fall_pol1 trig v(drive_in) val=half rise=1 td=220n targ v(drive_out) val=half fall=1 td=220n
+meas tran chp_rise_pol1 trig v(ref1) val=half rise=1 td=260n targ v(chp) val=half rise=1 td=260n
+meas tran chp_fall_pol1 trig v(ref1) val=half fall=1 td=310n targ v(chp) val=half fall=1 td=310n
+meas tran chn_fall_pol1 trig v(ref1) val=half rise=1 td=260n targ v(chn) val=half fall=1 td=260n
+meas tran chn_rise_pol1 trig v(ref1) val=half fall=1 td=310n targ v(chn) val=half rise=1 td=310n
 .endc
 .end
