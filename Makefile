@@ -5,7 +5,7 @@ BUILD := build
 # cores for the design-review runs
 SIM_JOBS ?= $(shell nproc)
 
-.PHONY: all build layout model setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag model-fixed-lag pol-toggle clean
+.PHONY: all build layout model setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag model-fixed-lag pol-toggle datasheet-plots clean
 
 all: build
 
@@ -44,6 +44,11 @@ $(MODEL_BUILD)/model_bench: model/model.f $(MODEL_SOURCES) model/model_bench.sv
 
 $(BUILD)/stability/open_loops.inc: benches/open_loops.py spice/integrator.sp spice/ripple_loop.sp
 	$(PYTHON) benches/open_loops.py --out $@
+
+# The datasheet's curves, from the run folders of a whole sign-off (CI's, or make signoff)
+SIGNOFF_RUN ?= $(BUILD)/signoff/rosephase
+datasheet-plots:
+	$(PYTHON) measure/plot_datasheet.py $(SIGNOFF_RUN) --doc doc
 
 # main job: the whole circuit converting at tt, with a plot of the integrator and the bitstream
 sim: build

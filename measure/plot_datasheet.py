@@ -86,12 +86,60 @@ def count_temperature(spec, png, model_values=None):
     if model_values:
         for corner, count in model_values.items():
             axes.plot(CORNER_TEMPS[corner], count, "x", color="k", markersize=8)
-        axes.plot([], [], "x", color="k", label="model, 1 s conversion, per 64 periods")
+        axes.plot([], [], "x", color="k", label="model, 1 s conversion, ones per 64 periods")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("ones in 64 drive periods")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title("Bitstream count against temperature (convert bench, extracted core)", fontsize=10)
+    axes.set_title("Bitstream count against temperature (convert bench, extracted core; model bench)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(png, dpi=DPI)
+    plt.close(figure)
+
+
+# model's bitstream
+
+def model_bits(spec, corner, run):
+    """Bits the host reads (bitstream xor pol) of one 1 s conversion of the model bench."""
+    path = run_file(spec, "model", corner, os.path.join("model_convert", f"{run}_bits.txt"))
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise rm.MeasureError(f"{path}: {error}")
+    if table.shape[1] != 3 or len(table) < 1000:
+        raise rm.MeasureError(f"{path}: expected period, bitstream and pol columns")
+    return table[:, 1].astype(int) ^ table[:, 2].astype(int), table[:, 2].astype(int)
+
+
+def model_counts(spec):
+    """Ones per 64 periods of the noise-free 1 s conversion at each corner, both halves."""
+    counts = {}
+    for corner, _ in CORNERS:
+        bits, pol = model_bits(spec, corner, "quiet")
+        toggle = int(np.argmax(pol != pol[0]))
+        if toggle == 0:
+            raise rm.MeasureError(f"model {corner}: pol never toggles")
+        kept = np.concatenate([bits[96:toggle], bits[toggle + 32:]])
+        counts[corner] = 64 * kept.mean()
+    return counts
+
+
+def bitstream_spectrum(spec, png):
+    """Spectrum of the first half of the model's 1 s conversion at tt, noise on."""
+    bits, pol = model_bits(spec, "tt", "noise0")
+    toggle = int(np.argmax(pol != pol[0]))
+    half = 2 * bits[96:toggle] - 1.0
+    window = np.hanning(len(half))
+    spectrum = np.abs(np.fft.rfft((half - half.mean()) * window)) / (window.sum() / 2)
+    frequency = np.fft.rfftfreq(len(half), rm.PERIOD_S)
+    figure, axes = plt.subplots(figsize=(7, 4.2))
+    axes.semilogx(frequency[1:], 20 * np.log10(np.maximum(spectrum[1:], 1e-12)), linewidth=0.4)
+    axes.set_xlabel("frequency (Hz), one bit a drive period")
+    axes.set_ylabel("amplitude (dB of full scale)")
+    axes.set_xlim(frequency[1], frequency[-1])
+    axes.grid(True, linewidth=0.3)
+    axes.set_title("Bitstream spectrum of the model's 1 s conversion at tt, first half, noise on",
+                   fontsize=10)
     figure.tight_layout()
     figure.savefig(png, dpi=DPI)
     plt.close(figure)
@@ -105,7 +153,8 @@ def main(argv=None):
     spec = os.path.join(args.run, "spec")
     try:
         ripple_settling(spec, os.path.join(args.doc, "datasheet_ripple.png"))
-        count_temperature(spec, os.path.join(args.doc, "datasheet_count.png"))
+        count_temperature(spec, os.path.join(args.doc, "datasheet_count.png"), model_counts(spec))
+        bitstream_spectrum(spec, os.path.join(args.doc, "datasheet_spectrum.png"))
     except rm.MeasureError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
