@@ -138,6 +138,9 @@ Non-inverting muxes and buffers pulled chp and chn apart
 Extracted kit cells stop at the deck's own level
   With ``parasitics = "c"`` in a ``[[cell]]`` entry, signoff simulates the extracted layout only of kit cells that a deck instantiates itself. The cells inside phase_logic come from the kit's SPICE, which has no junction areas. When a deck also instantiates a cell of the same name, the extracted copy is written first and ngspice keeps the first definition, so phase_logic's buf_1 and buf_2 are extracted too. With every kit cell extracted, a run by hand gave 65, 114 and 66 ps of skew at tt, ss_cold and ff_hot, so ss_cold misses the 100 ps budget on layout (``signoff/pending``).
 
+Sequencer aligned to the reset release
+  The logic bench around the model released reset while drive_in was high. The edge detector's two registers reset low, so the first sample of drive_in looked like a rise and the phase counter aligned to the release. trim_done then rose 3.5 clocks after a drive rise instead of half a clock, the first heater pulse lasted 9.4 us, the conversion strobe came 2.5 clocks after the drive rise instead of half a clock before it, and with some release phases trim_done switched CH1 on in the middle of a reference pulse. The benches release reset with drive_in low and never showed it. Both registers now reset high, so only a rise after the release counts. The Icarus testbench releases reset in a drive pulse twice (127 failures on the old RTL), and the logic bench checks trim_done and the strobe against the drive edge.
+
 Simulation
 ----------
 
@@ -162,3 +165,62 @@ Leaving out the tran maximum step shrank the steps
 KLU ran four times slower
   A 20-period convert run with ``.options klu`` had not finished after 4 minutes, against about 1 minute with the default solver, so the decks keep the default.
 
+Kit cell models set a 1 ps co-simulation tick
+  Compiled as shipped, sky130_fd_sc_hd.v and primitives.v (``timescale 1ns / 1ps``) gave the routed netlist's co-simulation a 1 ps precision, which brings back the time-reversal errors. The build copies them without their timescale, so they take the wrapper's 10 ns, and each flip-flop's unit delay is one tick.
+
+Trim residual moves with the netlist's time steps
+  Adding trim_limit's buffer moved offset_mv of the trim bench (tt, 16 mV, schematic) from 0.050 to 0.080 mV at the same code (46) and done_periods (3.212); the extra bridge output alone gave 0.045 mV. The figure comes from two integrator slopes and moves by a few tens of uV with the time steps.
+
+Verilator ran the bench's level-sensitive monitors once
+  The first logic bench kept edge times in blocks such as ``always @(ref0 or ref1) ref_edge = $realtime``. Verilator takes such a block for combinational logic and reruns it only when the values it reads change, so it ran once at time zero and 3,326 edge checks failed. Every monitor now waits on posedge and negedge.
+
+$realtime times a constant printed as zero
+  In a Verilator ``$display``, ``$realtime * 1.0e6`` printed 0.000 while ``$realtime`` alone was right. The logic bench copies the time to a variable before scaling it.
+
+Model
+-----
+
+Sequencer never reset in the two-state model
+  The first model runs held rst_n low from time 0, as the transistor benches do. A two-state simulation has no x, so the sequencer's asynchronous reset saw no falling edge and the code started at 000000 instead of 100000. The first SAR decision was then taken at the wrong code, and 0 mV and -16 mV both trimmed to code 32, the second with the integrator at its rail, where 31 and 15 are due. The model's host now holds rst_n high at time 0 and pulls it low 1 ns later, and ``tests/test_model.py`` checks the code at six offsets against the SAR rule.
+
+Filter signal outlived the drive
+  The model's filter kept its 30 kHz term for up to three drive periods after drive_out stopped, so a reset in mid-run trimmed with the signal still on and found code 16 at -16 mV where 15 is due. The signal now stops one period after the last rising edge of the drive.
+
+Clipped integrator gave a ripple figure
+  A trim at the end of its range (40 mV, typed tt figures) left the model's integrator at its clip level, and mode ripple printed 1994 mV as a valid figure, because the output sampled at the chopper edges sat a few mV inside int_swing. The integrator now reports clipping at every recorded edge, and a clipped run fails.
+
+A comment read as a pragma
+  Verilator read a comment whose first word was its own name as a pragma and stopped with BADVLTPRAGMA. Comments in the model never start with that word.
+
+Fast mode freezes a signal term
+  In fast mode the ripple integrator carries a 4.9 mV term at 30 kHz from the filter signal. Switching c_fast off at period 64 freezes it at whatever phase it had (about 4 uV at the input), and the slow loop removes it only over 0.16 s, which leaves about 3 mV of conversion ripple after period 80 in the model with the tt figures typed for its tests. The circuit does the same.
+
+Summing-node probes tied to the filter source
+  The charge deck first named the probed summing nodes of the ripple loop sp and sn, which in the same deck are the filter's source nodes. The summing nodes sat at the input level with 16 mV between them, the ripple OTA integrated that at 23 mV/us, and its aux correction moved the integrator input by 0.3 uA. The probe nodes are now sum_p and sum_n.
+
+Trapezoidal ringing on the ammeter currents
+  With ngspice's default integration the currents in the 0 V ammeters at the integrator input and the summing nodes alternated by about 0.2 uA between time points after every chopper edge, and the CH1 charge came out at 2.6 fC an edge. The charge deck runs Gear integration at reltol 1e-4, where the current integral and the integrator's own output step agree within 0.05 fC for CH1 and 0.2 aC for CH3.
+
+DC sweeps restart gmin stepping under signoff
+  signoff's .spiceinit sets ngbehavior=hsa, and under it every point of a DC sweep of the opened integrator and ripple OTA started again with gmin stepping: 213 s for two 401-point sweeps against 2.3 s without that setting. The output swings now come from slow transient ramps, 3 to 5 s.
+
+Fast swing ramps read low
+  A 2 uA ramp into the summing nodes needed 42 mV at the ripple OTA's input, where its pair compresses, and a 71 mV/us integrator ramp lost gain to the OTA's bandwidth (1.18 V against 1.27 V from a DC sweep). Both ramps now drive 0.25 uA a side.
+
+Printed levels split by ngspice's notes
+  ngspice buffers its stdout in blocks when it goes to a file, while its notes go unbuffered to stderr. With both in one file a gmin-stepping note landed inside one of the 128 printed DAC levels, and the level was lost. Each deck's stdout and stderr now go to separate files.
+
+Comparator inputs slower than the strobe
+  The first comparator deck fed its inputs through 1 kOhm into the integrator outputs' 28 pF, a 28 ns time constant against a 20 ns strobe period, so each decision followed the previous input. The inputs now come through 10 Ohm.
+
+A comparison in ngspice's control language
+  ``let q = v(q)[n] > half`` redirected the output to a file named half and left q as the voltage, so every bisection step read as a high decision. The comparison is written ``gt``.
+
+Small-signal aux gm placed the trim wrongly
+  At the +16 mV code both pairs are far from balance, and the aux pair's small-signal gm (97.9 uS at tt) is 0.8 % below the ratio of its current to its input. With it the model's residual after trim was 0.18 mV where the transistors leave 0.06 mV. gm_aux is now the ratio that leaves the measured residual current at the code, and the small-signal value is kept as a check.
+
+Operating points of the servo fixture
+  Newton from the zero guess never converges on the AC fixture's servo loop, so every operating point ran a failed Newton attempt before gmin stepping. With ``.option noopiter`` they go straight to gmin stepping, reach the same solution and take half the iterations (2.0 s against 4.2 s at ss_cold).
+
+Delay deck too short for a slow driver
+  The phase_logic delay deck first ran a 20 ns drive period, so a heater drive slowed by a wrong load (the planted drive-capacitor slip, 7 to 15 ns) fell outside its measurement windows and the characterisation stopped instead of handing the model a late drive. The deck now runs a 100 ns period and accepts delays up to 25 ns. A 200 ns period stopped at the first ref0 fall with a time step too small.
