@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - 125 C, 60 dB and 5 MOhm: 3.7 mdeg
      - loses margin
      - Integrator DC gain 80.5 to 82.7 dB and transconductor Rout 5.5 to 6.0 MOhm, so gain times Rout is above 5e10 Ohm at every corner (block decks)
-     - ``phase_error`` row of the model (pending, the model is not built)
+     - ``phase_error`` row of the model at every corner, which takes int_gain and rout from the block decks: -4.7 to +6.9 mdeg. At ff_hot the product is 4.2e10 Ohm (13,200 times 3.2 MOhm), under the 5e10 target (pending as leak_product)
    * - 5
      - Two common-mode loops fight over one node in reset
      - ss_cold, release after a SAR reset: virtual ground leaves its range
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - ss_cold: the Cgg pole and the spread never reach phase_error
      - row measured wrongly
      - ``lag`` is measured from the pins through CH1 into the integrator; Cgg is 0.27 to 0.28 pF a pin
-     - ``lag`` row; model with one committed fixed lag (pending)
+     - ``lag`` row; ``phase_error`` against one committed fixed lag (``model/fixed_lag.txt`` from ``make model-fixed-lag`` at tt, 65.63 mdeg with the ripple loop's lead)
    * - 9
      - CI budget left out faults and flow
      - 2 cores: about 115 minutes
@@ -72,7 +72,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - pol toggled between 112.5 and 157.5 deg: runt demodulator pulses
      - minor
      - pol and the bitstream are registered on the rising edge of drive_in in ``phase_logic``
-     - a phase_logic case that toggles pol mid-period (pending); ``function_reversed`` row runs with pol high
+     - the logic bench toggles pol in each of the 16 clock phases around the model; ``function_reversed`` row runs with pol high; ``make pol-toggle`` toggles it inside one whole-circuit conversion at tt
    * - 11
      - DAC fed from the supply puts the supply at the input
      - +16 mV code with the string across vdda: about 38 dB
@@ -96,19 +96,19 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - ss_cold: 1 ns of extra chopper delay is 10.8 mdeg
      - row can pass falsely
      - ``blocks/phase_logic/timing.sp`` measures drive_out to chp skew for both edges with a 200 fF load. It is 159 ps at ss_cold on the falling edge, against 100 ps
-     - pending: the skew as a model parameter
+     - drive_delay and chopper_delay are parameters of the model from ``model/decks/timing.sp`` at every corner, so the skew reaches ``phase_error``; the planted drive-capacitor slip moves it by 65 to 165 mdeg
    * - A3
      - Reversed polarity and drive_out never run on the real circuit
      - phase_logic without pol in the reference select: positive feedback with pol high, and every row passes
      - blocks function
      - The bench filter's start, sign and phase come from drive_out through a tuned tank. ``convert_reversed`` runs the whole circuit with pol high from reset
-     - ``function_reversed`` row at tt; a pol toggle inside one run (pending)
+     - ``function_reversed`` row at ff_hot; ``make pol-toggle``: count errors 0.30 and -0.70 in the two halves at tt (``doc/pol_toggle.txt``)
    * - A4
      - The transconductor's own lag spread is not in the phase budget
      - 35 mdeg at tt and 50 at ss_cold: 15 mdeg of phase error
      - blocks phase_error
      - Target: lag within 3 mdeg of typical at every corner. The lag bench gives 11.5 to 24.5 mdeg against 14.5 mdeg at tt and 27 C, a 10.1 mdeg spread at ss_cold and -40 C, so the case holds and is open
-     - ``lag`` row prints every corner and temperature; spread check pending
+     - ``lag_spread`` row (pending while missed) and ``phase_error`` at every corner
 
 Review of the first landing
 ---------------------------
@@ -195,7 +195,7 @@ The first landing was reviewed by reading its netlists, benches and CI waveforms
      - Meeting noise by gate area breaks the phase error
      - 8 times the NMOS area: Cgg 1.8 pF a side, +8.6 and -7.7 mdeg at ss_cold and ff_hot
      - blocks phase_error
-     - Noise by device type (PMOS pair), Cgg 0.24 pF a side; lag_spread measured from the EMF
+     - Noise by device type (PMOS pair), Cgg 0.24 pF a side on the schematic; lag_spread measured from the EMF. The model's characterisation reads 0.50 pF a pin on the extracted core, with inp 0.54 and inn 0.46 pF at tt (pending as input_capacitance)
      - ``lag_spread`` and ``transconductor_noise`` rows
    * - C3
      - CI cannot hold its aim once the extracted core arrives
