@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import time
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -97,6 +98,7 @@ def main():
         folder = characterise.environment("SIGNOFF_DIR")
         transistor = os.path.join(folder, "transistor")
         # The ripple deck is the long run, so the characterisation takes the other core alone.
+        started = time.perf_counter()
         process = start_ripple_deck(transistor, characterise.environment("SIGNOFF_HEADER"),
                                     characterise.environment("SIGNOFF_NETLIST"))
         parameters = os.path.join(folder, "parameters.txt")
@@ -104,6 +106,7 @@ def main():
         model = run_model(parameters, "ripple", os.path.join(folder, "model_ripple"))
         model_mv = characterise.need(model, ["ripple_mv"], "run_model.py --mode ripple")[0]
         transistor_mv = finish_ripple_deck(process, transistor)
+        transistor_wall_s = time.perf_counter() - started
         process = None
         share = agreement(model_mv, transistor_mv)
     except (characterise.CharacteriseError, OSError) as error:
@@ -116,6 +119,10 @@ def main():
     print(f"ripple_model_mv = {model_mv:.4f}")
     print(f"ripple_transistor_mv = {transistor_mv:.4f}")
     print(f"ripple_agreement = {share:.4f}")
+
+    # wall times of the two 80-period runs, for the benchmark table
+    print(f"ripple_model_wall_s = {model.get('ripple_wall_s', float('nan')):.2f}")
+    print(f"ripple_transistor_wall_s = {transistor_wall_s:.1f}")
     return 0
 
 

@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import time
 
 import numpy as np
 
@@ -178,7 +179,9 @@ def run_binary(params_path, out_prefix, periods, vos, amp_pp, noise, seed, pol_p
                f"+noise={int(noise)}", f"+seed={seed}", f"+pol_period={pol_period}"]
     if edges is not None:
         command += [f"+edges_from={edges[0]}", f"+edges_to={edges[1]}"]
+    started = time.perf_counter()
     result = subprocess.run(command, capture_output=True, text=True)
+    wall_s = time.perf_counter() - started
     if result.returncode != 0:
         message = (result.stdout + result.stderr).strip().splitlines()
         raise ModelError("model run failed: " + " / ".join(message[-4:]))
@@ -192,7 +195,7 @@ def run_binary(params_path, out_prefix, periods, vos, amp_pp, noise, seed, pol_p
     bits = np.loadtxt(out_prefix + "_bits.txt", ndmin=2)
     if bits.shape != (periods, 3) or np.any(bits[:, 0] != np.arange(periods)):
         raise ModelError(f"{out_prefix}_bits.txt: expected {periods} periods")
-    run = {"bits": bits[:, 1].astype(int), "pol": bits[:, 2].astype(int), "printed": printed}
+    run = {"bits": bits[:, 1].astype(int), "pol": bits[:, 2].astype(int), "printed": printed, "wall_s": wall_s}
     if edges is not None:
         table = np.loadtxt(out_prefix + "_edges.txt", ndmin=2)
         if table.ndim != 2 or table.shape[1] != 4 or len(table) < 3:
@@ -218,9 +221,9 @@ def convert(params_path, params, folder, vos, noise, seed, fixed_lag_mdeg):
         # reference switch, so the ripple is taken on the rest of the output (offset, aux
         # correction, injections, noise), which the model carries apart from the signal part.
         ripple = ripple_mv(run["edges"], CONVERSION_RIPPLE_FROM, last, "rest", math.inf)
-        return phase, halves, ripple, run["printed"]
+        return phase, halves, ripple, run["printed"], run["wall_s"]
 
-    phase, halves, quiet_ripple, printed = conversion(False, seed, "quiet")
+    phase, halves, quiet_ripple, printed, quiet_wall_s = conversion(False, seed, "quiet")
     target = rm.filter_phase_deg(params["temp_c"], SPACING_UM)
     figures["trim_code"] = printed["trim_code"]
     figures["filter_phase_deg"] = target
@@ -230,11 +233,14 @@ def convert(params_path, params, folder, vos, noise, seed, fixed_lag_mdeg):
     figures["fixed_lag_mdeg"] = fixed_lag_mdeg
     figures["phase_error_mdeg"] = 1e3 * (phase - target) - fixed_lag_mdeg
     figures["ripple_conversion_quiet_mv"] = quiet_ripple
+    # wall time of the noise-free run, for the benchmark table
+    figures["quiet_wall_s"] = quiet_wall_s
+    figures["quiet_periods"] = CONVERSION_PERIODS
 
     if noise:
         offsets, ripples = [], []
         for index in range(NOISE_SEEDS):
-            noisy, _, ripple, _ = conversion(True, seed + index, f"noise{index}")
+            noisy, _, ripple, _, _ = conversion(True, seed + index, f"noise{index}")
             offsets.append(1e3 * (noisy - phase))
             ripples.append(ripple)
         figures["phase_noise_mdeg_rms"] = float(np.sqrt(np.mean(np.square(offsets))))
@@ -251,7 +257,8 @@ def ripple(params_path, folder, vos, noise, seed):
     if np.any(run["edges"]["clipped"]):
         raise ModelError("the integrator clipped at int_swing in the ripple window")
     return {"trim_code": run["printed"]["trim_code"],
-            "ripple_mv": ripple_mv(run["edges"], first, last, "total", post.INTEGRATOR_SWING_V)}
+            "ripple_mv": ripple_mv(run["edges"], first, last, "total", post.INTEGRATOR_SWING_V),
+            "ripple_wall_s": run["wall_s"]}
 
 
 def main(argv):
