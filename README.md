@@ -13,10 +13,10 @@ rosephase-readout is a phase-domain delta-sigma readout for a thermal-diffusivit
                 steering)              +--- ripple OTA + 70 pF <---- CH3 <--+
  ref0, ref1 --> mux (bitstream xor pol, registered on drive_in) --> matched chopper drivers (CH1 and CH3)
  drive_in ----> xor pol, gated by trim_done --> drive_out (heater)
- clk, rst_n --> trim_sequencer (RTL, co-simulated) --> trim code, resets, fast mode, comparator strobe
+ clk, rst_n --> trim_sequencer (routed sky130_fd_sc_hd netlist, co-simulated) --> trim code, trim_limit, resets, fast mode, strobe
 ```
 
-The transconductor's core (pair, folding branches, aux pair, CMFB sense and CH1) is drawn in layout and every bench simulates its extracted netlist; ``doc/layout.rst`` describes it.
+The transconductor's core (pair, folding branches, aux pair, CMFB sense and CH1) is drawn in layout and every bench simulates its extracted netlist; `doc/layout.rst` describes it. The trim sequencer goes through the kit's stock OpenROAD flow, and the whole-circuit benches co-simulate its routed netlist with the kit's cell models. A real-number SystemVerilog model of the filter and the readout, with its parameters from block decks at each corner, gives the phase error of a 1 s conversion. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -66,7 +66,9 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 | Command | What it does |
 |---|---|
 | `make setup sim` | installs the Python packages, then runs the whole circuit at tt for 160 drive periods and writes `doc/convert_tt.png` (integrator output and bitstream) |
-| `make setup test` | installs the Python packages, then passes the tests: the sequencer's Icarus testbench and the measurement code's pytest tests |
+| `make setup test` | installs the Python packages, builds everything (the sequencer through the flow, the model, the drawn core), then passes the tests: the sequencer's Icarus testbench and the pytest tests of the measurement code and the model |
+
+Other targets: `make flow` (the sequencer through ORFS into `build/flow`), `make model` (the Verilator model), `make logic-bench`, `make model-fixed-lag` (the committed fixed lag of the model), `make datasheet-plots` (the datasheet's curves from a sign-off run's folders).
 
 `make signoff` runs the whole sign-off and prints `signoff/pending`. The project needs the `signoff` command, which is the sign-off: only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, a run ends in `SIGNOFF OPEN` at best.
 
@@ -78,15 +80,17 @@ One bench at one corner while designing: `signoff sim signoff/rosephase.toml BEN
 |---|---|
 | `spice/` | one leaf subcircuit a file (transconductor_core, transconductor_bias, trim_dac, integrator, ripple_loop, comparator, bias, phase_logic), the top level `readout.sp`, the wrapper `transconductor.sp` that joins the transconductor's two leaves, and the co-simulation wrapper of the sequencer |
 | `layout/` | the Magic Tcl script that draws `transconductor_core` from the kit's device generators, and the generator of its picture |
-| `rtl/`, `tb/` | `trim_sequencer` in SystemVerilog, its d_cosim wrapper, and its Icarus testbench |
+| `rtl/`, `tb/` | `trim_sequencer` in SystemVerilog and its d_cosim wrapper; its Icarus testbench (reset test) and the self-checking logic bench around the model |
+| `flow/` | the ORFS configuration, SDC and scripts that route the sequencer on sky130hd and report its violations and slack |
+| `model/` | the real-number model (one SystemVerilog module a block, the Verilator host and `run_model.py`), its characterisation decks and script, and the committed fixed lag |
 | `benches/` | the signoff benches: plain ngspice decks, the filter model, and the generator of the opened loops for the stability bench |
-| `measure/` | the figures that the benches compute in Python (ripple, count error, residual offset, virtual-ground level) and the plot of a convert run |
+| `measure/` | the figures that the benches compute in Python (ripple, count error, residual offset, virtual-ground level), the plot of a convert run and the datasheet's curves |
 | `blocks/` | characterisation decks of each block, written for tt and run at another corner with `blocks/run_corner.sh blocks/BLOCK/DECK.sp ss`, and the scripts of the crossed-corner and carried-trim runs |
 | `signoff/` | `rosephase.toml` (kind models, the whole readout), `transconductor.toml` (kind analog, the drawn core), the locked limits (unchanged copies), and `pending` |
-| `doc/` | the drawn core, design notes, the design review table, attempts at missed rows, and the results of the design-review make targets |
+| `doc/` | the datasheet, the drawn core, design notes, the design review table, attempts at missed rows, and the results of the design-review make targets |
 | `tests/` | pytest tests, their cases, and the planted faults |
 
-`make build` compiles the sequencer, writes the opened loops of the stability bench and draws the core into `build/layout/transconductor_core.gds`; Magic's full DRC runs in the same script and a fault stops the build.
+`make build` routes the sequencer and compiles its gate-level co-simulation, builds the model and the logic bench with Verilator, writes the opened loops of the stability bench and draws the core into `build/layout/transconductor_core.gds`; Magic's full DRC runs in the same script and a fault stops the build.
 
 ## Benches
 
@@ -100,13 +104,17 @@ One bench at one corner while designing: `signoff sim signoff/rosephase.toml BEN
 | chopper_skew | phase_logic alone with the CH1 and CH3 gates and wire on chp and chn; drive_out against each chopper edge, both edges, pol low and high | chopper_skew_ps, chopper_cross_ps |
 | stability | loop gain of the integrator, its CMFB, the ripple OTA, its CMFB, the ripple loop's summing-node common-mode loop and the transconductor CMFB | six phase margins |
 | startup | bias from a 10 us supply ramp | start_us |
+| model (command) | every block characterised at the corner by `model/characterise.py` (seven short decks on the netlist that signoff gives it), then the model's 1 s conversion in two opposite-polarity halves, 32 periods dropped after the toggle, noise off, then four seeded conversions with noise on | phase_error_mdeg, phase_noise_mdeg_rms, resolution_mk, ripple_conversion_mv, and every parameter as model_NAME |
+| agreement (command) | the same characterisation, the model's 80 periods, and the ripple bench's own deck and measure at the same corner | ripple_model_mv, ripple_transistor_mv, ripple_agreement |
+| logic (command, no corners) | the sequencer's Icarus reset test on the RTL and on the routed netlist, and the self-checking bench around the model: reset in mid-run, pol toggled in each of the 16 clock phases, rrl_en changed in mid-run, trims at and beyond both ends of the span | reset_unknowns, failures |
+| flow (command, no corners) | the routed sequencer from `make build`: the router's DRC report, and OpenSTA on the final database with its SPEF at the slow and fast corners with a 5 % derate | route_violations, setup and hold slack at slow and fast |
 | lag (transconductor.toml) | the lag bench on the extracted core alone, every other block from its schematic | lag_deg |
 
 The filter model is a bench element. A tank tuned to 30 kHz picks the fundamental out of drive_out, and its capacitor voltage and inductor current give sin and cos, which are mixed to the phase -s sqrt(pi f / D(T)) of the temperature. So the signal's start, sign and phase all come from the heater drive, and the 16 mV offset and the 10 kOhm per side are present from t = 0. Its common mode is vdd/8, where the PMOS input pair has headroom at ss_cold.
 
 The clock reaches the readout through 100 Ohm from a source with 100 ns edges, since it feeds only the sequencer's input bridge and 1 ns edges cost most of the time points. Every other input comes through a kit buffer with 1 ns edges. The convert benches run with `reltol=5e-3` and a 1 us maximum step, the others at ngspice's default tolerances, and every whole-circuit deck with device bypass.
 
-Design-review runs, each a make target that writes its results into `doc/`, failures too: `trim-sweep`, `mismatch-ripple`, `ripple-hot`, `crossed-corners` (each block's short decks at the crossed corners, and the benches with rows at ss_cold with 1.98 V and ff_hot with 1.62 V), `retrim-temperature` (the whole readout trimmed at one end of the temperature range and run at the other), `noise-shares` (each device's share of the input noise, schematic), `dead-pol` (the reversed conversion with a deliberate dead-pol patch) and `fixed-lag` (the committed fixed lag of the lag_spread bench).
+Design-review runs, each a make target that writes its results into `doc/`, failures too: `trim-sweep`, `mismatch-ripple`, `ripple-hot`, `crossed-corners` (each block's short decks at the crossed corners, and the benches with rows at ss_cold with 1.98 V and ff_hot with 1.62 V), `retrim-temperature` (the whole readout trimmed at one end of the temperature range and run at the other), `noise-shares` (each device's share of the input noise, schematic), `dead-pol` (the reversed conversion with a deliberate dead-pol patch) `fixed-lag` (the committed fixed lag of the lag_spread bench) and `pol-toggle` (pol toggled by the host inside one whole-circuit conversion at tt).
 
 ## Benchmark
 
@@ -126,7 +134,9 @@ CI misses its 30-minute aim on 8 cores by about 5 minutes (`signoff/pending`, ci
 |---|---|
 | `signoff` | the sign-off (installed on the machine) |
 | ngspice 45 | every simulation, with d_cosim running Icarus for the sequencer |
-| Icarus Verilog 13 | the sequencer's testbench and its co-simulation |
+| Icarus Verilog 13 | the sequencer's reset test and its co-simulation, RTL and routed netlist |
+| Verilator 5 | the real-number model and the logic bench around it |
+| OpenROAD flow scripts (Yosys, OpenROAD) | the sequencer on sky130hd, and the timing report of the flow bench |
 | Magic 8.3 | the drawn core, from the kit's device generators, with its full DRC |
 | KLayout's Python module | the picture of the layout |
 | Python 3 with NumPy, pytest, matplotlib | measurements, tests, plots |
