@@ -9,3 +9,4 @@ model/ripple_loop_model.sv
 model/phase_logic_model.sv
 rtl/trim_sequencer.sv
 model/readout_model.sv
+model/host_sources.sv

@@ -9,11 +9,11 @@ module model_bench;
   localparam real FirstEdge = 10.0e-6;
   localparam real ResetRelease = 4.0e-6;
 
-  logic clk = 1'b0;
+  logic clk;
   logic rst_n = 1'b1;
-  logic drive_in = 1'b0;
-  logic ref0 = 1'b0;
-  logic ref1 = 1'b0;
+  logic drive_in;
+  logic ref0;
+  logic ref1;
   logic pol = 1'b0;
   logic rrl_en = 1'b1;
   real  vos = 16.0e-3;
@@ -56,36 +56,13 @@ module model_bench;
   end
 
   // sources
-  // Every edge time is worked out from its own count, so no rounding builds up over a run.
-  initial begin
-    wait (started);
-    for (longint count = 0; ; count++) begin
-      #(FirstEdge - 0.5 * clock_period + 0.5 * real'(count) * clock_period - $realtime);
-      clk = count % 2 == 0;
-    end
-  end
-
-  task automatic square(ref logic wave, input real delay);
-    for (longint count = 0; ; count++) begin
-      #(FirstEdge + delay + 0.5 * real'(count) * period - $realtime);
-      wave = count % 2 == 0;
-    end
-  endtask
-
-  initial begin
-    wait (started);
-    square(drive_in, 0.0);
-  end
-
-  initial begin
-    wait (started);
-    square(ref0, 5.0 * clock_period);
-  end
-
-  initial begin
-    wait (started);
-    square(ref1, 7.0 * clock_period);
-  end
+  host_sources #(.FirstEdge(FirstEdge)) host (
+      .start   (started),
+      .clk     (clk),
+      .drive_in(drive_in),
+      .ref0    (ref0),
+      .ref1    (ref1)
+  );
 
   // rst_n starts high and falls just after time 0. A two-state simulation has no x, and the
   // sequencer's asynchronous reset needs an edge.

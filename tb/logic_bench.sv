@@ -20,11 +20,11 @@ module logic_bench;
   // The model's gate delays are below 1 ns, so 20 ns tells a registered edge from a stray one.
   localparam real EdgeTolerance = 20.0e-9;
 
-  logic       clk = 1'b0;
+  logic       clk;
   logic       rst_n = 1'b1;
-  logic       drive_in = 1'b0;
-  logic       ref0 = 1'b0;
-  logic       ref1 = 1'b0;
+  logic       drive_in;
+  logic       ref0;
+  logic       ref1;
   logic       pol = 1'b0;
   logic       rrl_en = 1'b1;
   real        vos = 16.0e-3;
@@ -73,9 +73,7 @@ module logic_bench;
     return up / (up + down);
   endfunction
 
-  // sources
-  // As in the model's own host: every edge time comes from its own count, so no rounding
-  // builds up, and drive and reference edges fall on falling clock edges.
+  // parameters and sources
   initial begin
     load_parameters();
     period = 1.0 / f_drive;
@@ -83,35 +81,13 @@ module logic_bench;
     started = 1'b1;
   end
 
-  initial begin
-    wait (started);
-    for (longint count = 0; ; count++) begin
-      #(FirstEdge - 0.5 * clock_period + 0.5 * real'(count) * clock_period - $realtime);
-      clk = count % 2 == 0;
-    end
-  end
-
-  task automatic square(ref logic wave, input real delay);
-    for (longint count = 0; ; count++) begin
-      #(FirstEdge + delay + 0.5 * real'(count) * period - $realtime);
-      wave = count % 2 == 0;
-    end
-  endtask
-
-  initial begin
-    wait (started);
-    square(drive_in, 0.0);
-  end
-
-  initial begin
-    wait (started);
-    square(ref0, 5.0 * clock_period);
-  end
-
-  initial begin
-    wait (started);
-    square(ref1, 7.0 * clock_period);
-  end
+  host_sources #(.FirstEdge(FirstEdge)) host (
+      .start   (started),
+      .clk     (clk),
+      .drive_in(drive_in),
+      .ref0    (ref0),
+      .ref1    (ref1)
+  );
 
   // host view of the registers
   // pol and the bitstream are registered at the rising edge of drive_in. The bench keeps its
