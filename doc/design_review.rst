@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - tt with 10 mV of ripple-OTA offset: about 29 mV pp
      - loses margin
      - Cfast 5.1 pF switched at the chopped node, plate tied to the summing-node level when off. Ripple-OTA gain is 54.5 dB, not the planned 60 dB (pending)
-     - ``ripple`` row at every corner; ``make mismatch-ripple``: 1.4 to 14.4 mV pp over 20 samples at tt (``doc/mismatch_ripple.txt``)
+     - ``ripple`` row at every corner; ``make mismatch-ripple`` on the extracted core: 2.2 to 18.7 mV pp over 20 samples at tt (``doc/mismatch_ripple.txt``)
    * - 4
      - Integrator leak survives the polarity halves
      - 125 C, 60 dB and 5 MOhm: 3.7 mdeg
