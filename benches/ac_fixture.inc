@@ -1,6 +1,10 @@
 * Input path for the AC benches: pins, transconductor with CH1 static, trim DAC, integrator
 * Deck parameters: vos_mv
 
+* Newton from the zero guess never converges on the servo loop, so every operating point of
+* the SAR search goes straight to gmin stepping, which reaches the same solution in half the time.
+.option noopiter
+
 * supply, one rail for analog and logic
 Vsupply vsup 0 DC {vdd} AC 0
 Rvdda vsup vdda 0.5

@@ -85,7 +85,7 @@ Ripple loop
 -----------
 
 PMOS summing pair could not bias near 0.6 V
-  A pfet_01v8 |Vt| of 1.1 to 1.2 V at ss_cold left no room. The summing nodes now sit at 0.25 V, set by 2.5 uA into 100 kOhm of res_high_po, and CH3 and the reset short at the summing nodes are NMOS only.
+  A pfet_01v8 threshold magnitude of 1.1 to 1.2 V at ss_cold left no room. The summing nodes now sit at 0.25 V, set by 2.5 uA into 100 kOhm of res_high_po, and CH3 and the reset short at the summing nodes are NMOS only.
 
 Ripple OTA gain below 60 dB
   The output CMFB senses through 2 x 6 MOhm of res_high_po, and that load limits the gain to about 54.5 dB. A MOS sense pair cannot cover plus or minus 0.5 V a side at 1.62 V. This is still open (see ``signoff/pending``).

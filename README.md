@@ -20,24 +20,24 @@ The transconductor's core (pair, folding branches, aux pair, CMFB sense and CH1)
 
 ## Results
 
-The extracted columns come from `.ci/run` on a clean clone of commit 6632c00 on 2026-12-20, which gave the same figures as an earlier clean-clone run of 6bc1625 (`signoff run` of both configurations: `rosephase` ended in SIGNOFF OPEN with every failing row in `signoff/pending`, `transconductor` in SIGNOFF PASS). In that run every bench simulates the drawn transconductor core from its extracted layout and every other block from its schematic. The schematic column comes from `signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0` on the same netlists (build/schematic_run), and the psrr entry there from `signoff sim signoff/rosephase.toml psrr --corner C --samples 20` on the schematic before the core was drawn, with the same bias and core netlists. The limits are the specification's; rows marked "project" are the project's own. Power at ss_cold and ff_hot is printed by the convert bench but judged at tt only.
+The extracted columns come from `.ci/run` on a clean clone of commit ea40f79 on 2026-12-20 (`signoff run` of both configurations: `rosephase` ended in SIGNOFF OPEN with every failing row in `signoff/pending`, `transconductor` in SIGNOFF PASS). In that run every bench simulates the drawn transconductor core from its extracted layout, every other block from its schematic, and the sequencer from its routed netlist. The model rows come from the model and agreement benches of the same run, whose parameters were characterised on those netlists. The schematic column comes from `signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0` on the netlists of 6748915, which differ from ea40f79 only in the model's files (build/schematic_run), and the psrr entry there from `signoff sim signoff/rosephase.toml psrr --corner C --samples 20` on the schematic before the core was drawn, with the same bias and core netlists. The limits are the specification's; rows marked "project" are the project's own. Power at ss_cold and ff_hot is printed by the convert bench (0.83 and 2.06 mW) but judged at tt only.
 
 | Row | Limit | tt | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 125 C) | Schematic, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|---|---|
-| offset, -16 / 0 / +16 mV injected (mV) | within 1 | 0.05 to 0.47 | 0.14 to 0.36 | -0.50 to 0.26 | 0.04 to 0.51 / 0.24 to 0.30 / 0.26 to 0.28 | met |
-| offset_mismatch, 20 samples x 3 offsets (mV) | within 1 | -0.53 to 0.55 | | | | met |
+| offset, -16 / 0 / +16 mV injected (mV) | within 1 | 0.08 to 0.48 | 0.14 to 0.37 | -0.49 to 0.26 | 0.04 to 0.49 / 0.24 to 0.30 / 0.27 to 0.28 | met |
+| offset_mismatch, 20 samples x 3 offsets (mV) | within 1 | -0.55 to 0.55 | | | | met |
 | trim_time (drive periods) | at most 8 | 3.21 | 3.21 | 3.21 | 3.21 | met |
-| ripple, periods 72 to 80 (mV pp) | under 60 | 5.79 | 4.69 | 13.57 | | met, stretch (20) met too |
+| ripple, periods 72 to 80 (mV pp) | under 60 | 4.82 | 5.01 | 13.01 | | met, stretch (20) met too |
 | lag at 30 kHz, -40 to 125 C (deg) | under 0.15 | 0.0129 to 0.0143 | 0.0158 to 0.0179 | 0.0108 to 0.0120 | 0.0124 to 0.0142 / 0.0154 to 0.0187 / 0.0102 to 0.0116 | met |
 | lag_spread from the EMF, -40 to 125 C (mdeg, project) | within 3 of 67.669 | -2.51 to 3.35 | -0.17 to 6.31 | -3.84 to 1.73 | -8.52 to -2.23 / -6.07 to 1.67 / -9.99 to -4.10 (against the extracted fixed lag) | missed (pending) |
 | psrr, worst of 20 samples (dB) | at least 60 | 60.4 | 44.5 | 62.2 | 64.1 / 46.4 / 61.4 | missed at ss_cold (pending) |
 | transconductor_noise at 30 kHz, +16 mV code (nV/rtHz, project) | at most 18 | 18.9 | 16.8 | 20.4 | 18.8 / 16.8 / 20.4 | missed at tt and ff_hot (pending) |
-| power, heater excluded (mW) | at most 2.4 | 1.283 | | | | met |
+| power, heater excluded (mW) | at most 2.4 | 1.284 | | | | met |
 | function_typical, count error (counts) | within 3 | 0.30 | | | | met |
-| function, count error (counts) | within 3 | 0.30 | 1.87 | 2.16 | | met |
-| function_reversed, pol high, at ff_hot (counts, project) | within 3 | | | 1.16 | | met |
+| function, count error (counts) | within 3 | 0.30 | -0.13 | 2.16 | | met |
+| function_reversed, pol high, at ff_hot (counts, project) | within 3 | | | 0.16 | | met |
 | chopper_skew, drive_out to each CH1 gate (ps, project) | at most 100 | 42 | 77 | 48 | | met (kit cells inside phase_logic not extracted, pending) |
-| vg_cm_low / vg_cm_high through the SAR while linear (V, project) | at least 0.70 / at most 1.00 | 0.786 / 0.827 | 0.697 / 1.277 | 0.876 / 0.927 | 0.804 / 0.848, 0.722 / 1.075, 0.884 / 0.937 | missed at ss_cold (pending) |
+| vg_cm_low / vg_cm_high through the SAR while linear (V, project) | at least 0.70 / at most 1.00 | 0.786 / 0.827 | 0.698 / 1.277 | 0.877 / 0.927 | 0.803 / 0.847, 0.721 / 1.075, 0.885 / 0.938 | missed at ss_cold (pending) |
 | integrator phase margin, worst of three temperatures (deg) | at least 45 | 54.5 | 59.0 | 50.1 | | met |
 | integrator CMFB phase margin (deg) | at least 45 | 70.1 | 76.7 | 63.0 | | met |
 | ripple OTA phase margin (deg) | at least 45 | 109.2 | 115.2 | 107.4 | | met |
@@ -45,10 +45,18 @@ The extracted columns come from `.ci/run` on a clean clone of commit 6632c00 on 
 | summing-node common-mode loop margin (deg, project) | at least 45 | 91.4 | 91.4 | 91.3 | | met |
 | transconductor CMFB phase margin (deg) | at least 45 | 93.6 | 93.5 | 89.2 | | met |
 | bias start-up, from the start of the ramp (us) | at most 20 | 6.63 | 7.84 | 5.54 | | met |
+| phase_error of a 1 s conversion beyond the fixed lag (mdeg, model) | within 10 (stretch 2) | 0.01 | 6.93 | -4.65 | | met, stretch missed at ss_cold and ff_hot |
+| model_agreement, model against transistor ripple (share of the allowance) | at most 1 | 0.74 (1.11 against 4.82 mV) | 0.94 (0.29 against 5.01 mV) | 0.94 (8.31 against 13.01 mV) | | met |
+| logic_bench, failed checks of the bench around the model | 0 | 0 of 88,257 | | | | met |
+| logic_reset, unknown outputs after reset in Icarus, RTL and routed netlist | 0 | 0 | | | | met |
+| flow_routing, route violations | 0 | 0 | | | | met |
+| flow setup / hold slack, slow corner with 5 % derate (ns) | at least 0 | 622.03 / 1.168 | | | | met |
+| flow setup / hold slack, fast corner with 5 % derate (ns) | at least 0 | 623.96 / 0.194 | | | | met |
 | lag on the drawn core alone (`transconductor.toml`, deg) | under 0.15 | 0.0129 to 0.0143 | 0.0158 to 0.0179 | 0.0108 to 0.0120 | | met |
-| phase_error, model_agreement, logic and flow rows | | | | | | not built (pending) |
 
-The drawn core passes KLayout's DRC, Magic's full rules and LVS, and its planted layout fault (`tests/faults/core_sink_swap.patch`) is caught by LVS. The planted start-up fault (`tests/faults/bias_startup_slip.patch`) is caught by `bias_startup` at every corner. With the deliberate dead-pol patch, the reversed conversion at ff_hot counts 12 where 50.8 are due (`make dead-pol`, `doc/dead_pol.txt`).
+The model bench also prints, with noise on (an estimate from `.noise`), a phase noise of 9.1, 6.7 and 6.3 mdeg rms a 1 s conversion at tt, ss_cold and ff_hot, that is a resolution of 67, 48 and 48 mK, and an integrator ripple over the whole conversion of 29.8, 24.1 and 45.1 mV pp (2.1, 2.9 and 9.2 mV without noise, pending as conversion_ripple against the 20 mV target). `doc/datasheet.rst` gives the model's parameters at each corner.
+
+The drawn core passes KLayout's DRC, Magic's full rules and LVS, and its planted layout fault (`tests/faults/core_sink_swap.patch`) is caught by LVS. The three planted faults of `rosephase.toml` are caught in the same run: the start-up slip (`tests/faults/bias_startup_slip.patch`) by `bias_startup`, the drive-capacitor slip in phase_logic (`tests/faults/drive_cap_slip.patch`) by the model's `phase_error` at every corner (90.6, 164.5 and 64.9 mdeg in a run by hand), and the sequencer slip that flags only code 63 (`tests/faults/trim_limit_top_only.patch`) by the logic bench (6 failures in a run by hand). With the deliberate dead-pol patch, the reversed conversion at ff_hot counts 12 where 50.8 are due (`make dead-pol`, `doc/dead_pol.txt`, before the sequencer was routed).
 
 Design-review runs, each from its make target, on the extracted core unless marked:
 
@@ -57,7 +65,10 @@ Design-review runs, each from its make target, on the extracted core unless mark
 | `make retrim-temperature` | stopped after two of six cases to free the machine for CI: at tt the code found at -40 C gave 31.2 mV pp at 125 C, at ff_hot it left the integrator's range (`doc/attempts/retrim_over_temperature.rst`) |
 | `make crossed-corners` | `doc/crossed_corners.txt`, summarised in `doc/crossed_corners.rst` |
 | `make noise-shares` (schematic) | the pair 30 % of the noise power at tt, the sinks 11 %, the bias lines, the readout's bias and the trim DAC about half (`doc/noise_shares.txt`) |
-| `make mismatch-ripple`, `make trim-sweep`, `make ripple-hot` | not rerun after the rework; their files in `doc/` are from the first-cut design |
+| `make pol-toggle` (5e1415f) | pol toggled by the host inside one conversion at tt: 33 ones where 32.70 are due with pol low, and 32 with pol high in the host's bitstream xor pol, 32 periods dropped after the toggle (`doc/pol_toggle.txt`) |
+| `make mismatch-ripple` (072e724, RTL sequencer) | ripple at tt over 20 mismatch samples: 2.2 to 18.7 mV pp, all under 60 and 20 (`doc/mismatch_ripple.txt`) |
+| `make trim-sweep` (5e1415f) | residuals of -0.40 to +0.46 mV at ss_cold and -0.50 to +0.50 mV at ff_hot for offsets from 15 to 17 mV in quarter-LSB steps (`doc/trim_sweep_*.csv`) |
+| `make ripple-hot` (072e724) | the ripple loop alone at ff_hot for 100 ms keeps its summing nodes between 0.2666 and 0.2672 V (`doc/ripple_hot.txt`) |
 
 ## Using it
 
@@ -122,11 +133,13 @@ Design-review runs, each a make target that writes its results into `doc/`, fail
 |---|---|---|
 | CPU time a drive period, old and new deck side by side | 9.8 s and 6.3 s, 1.55 times less | 20 periods of convert at tt, the deck of the first landing and the new one run at the same time on a loaded machine, schematic core |
 | trim run with the drawn core | 45 s extracted against 23 s schematic | `signoff sim signoff/rosephase.toml trim --corner tt --samples 0 --at vos_mv=16`, with and without `--schematic`, side by side, before the layout key landed |
-| longest bench under the full CI load | convert_reversed and convert at ff_hot, 23.9 and 23.8 min of their 70; ripple at ff_hot 14.7 of its 60 | the CI run of 6632c00, from each run's files |
-| CI wall time on a clean clone | 35 min 26 s on 8 cores | the CI run of 6632c00, alone on the machine (the run of 6bc1625 took 52 min beside other simulations) |
-| CPU time of the whole run | 193 CPU minutes, about 97 minutes on 2 cores | user and system time of the run of 6632c00, halved |
+| model against transistors, wall time a drive period | model 64 us (1.93 s for the 30,000 periods of a 1 s conversion, noise off); transistor ripple deck 14.9 s (1,191 s for 80 periods, about 450,000 s a simulated second) | the CI run of ea40f79 at tt, model bench and agreement bench, under the full CI load |
+| characterisation of the model's parameters | 90 to 96 CPU seconds a corner | the same run's model benches (characterise_cpu_s) |
+| longest bench under the full CI load | convert at ff_hot, 28.9 of its 70 min; ripple and agreement at tt, 20.1 and 19.9 of their 60; model 1.6 of its 8 | the CI run of ea40f79, from each run's files |
+| CI wall time on a clean clone | 57 min 38 s on 8 cores, beside a two-core design-review run (`make mismatch-ripple`) for its first 52 minutes | the CI run of ea40f79 |
+| CPU time of the whole run | 291 CPU minutes, about 146 minutes on 2 cores | user and system time of the run of ea40f79, halved for 2 cores; the contention of the run beside it raises this figure, and the run of 6632c00, alone, took 193 |
 
-CI misses its 30-minute aim on 8 cores by about 5 minutes (`signoff/pending`, ci_time), and its CPU time fits 120 minutes on 2 cores with little margin. The drawn core doubled the time of a trim run, and 69 trim runs are the largest share of the CPU time.
+CI misses its 30-minute aim on 8 cores, and on a 2-core machine it would now pass the 120-minute limit (`signoff/pending`, ci_time). The agreement bench's three 80-period transistor runs (about 45 CPU minutes, the same deck as the ripple bench) and the model's characterisation at three corners and under the planted fault came on top of the 193 CPU minutes of the last landing, of which 69 trim runs and the four 160-period conversions are the largest shares.
 
 ## Tools
 
