@@ -259,7 +259,7 @@ The curves are drawn by ``measure/plot_datasheet.py`` (``make datasheet-plots``)
 .. image:: datasheet_ripple.png
    :width: 80%
 
-The integrator ripple settles from the trim's residual in fast mode and stays under the limit long before the window of periods 72 to 80. The upper trace is the differential integrator output at tt, where the SAR's resets and railed bits of the first three periods show on the left. The lower plot gives the second difference at every CH1 edge, the quantity whose largest value in the window is the ripple figure.
+The integrator ripple settles from the trim's residual in fast mode and falls under the limit by period 22 at every corner, well before the window of periods 72 to 80. The upper trace is the differential integrator output at tt, where the SAR's resets and railed bits of the first three periods show on the left. The lower plot gives the second difference at every CH1 edge, the quantity whose largest value in the window is the ripple figure.
 
 .. image:: datasheet_count.png
    :width: 80%
@@ -269,7 +269,7 @@ The count over the 64 periods of the convert bench at each corner, against the c
 .. image:: datasheet_spectrum.png
    :width: 80%
 
-The spectrum of the first half (0.5 s) of the model's 1 s conversion at tt with noise on. The quantization noise rises at 20 dB a decade, as in a first-order modulator, and the low-frequency floor is the transconductor's and the source's noise.
+The spectrum of the first half (0.5 s) of the model's 1 s conversion at tt with noise on. The quantization noise rises with frequency, as in a first-order modulator, and the low-frequency floor is the transconductor's and the source's noise.
 
 .. image:: transconductor_core.png
    :width: 50%
