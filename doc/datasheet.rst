@@ -127,7 +127,7 @@ ss_cold also takes the high resistor and capacitor models and ff_hot the low one
 Results
 -------
 
-Every figure below is from the CI run of commit ea40f79 (``.ci/run`` on a clean clone, 2026-12-20) unless the column says otherwise. "Extracted" means the whole readout with the drawn transconductor core from its extracted layout, every other block from its schematic and the sequencer from its routed netlist. "Schematic" is ``signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0`` on the same circuits (commit 6748915). "Model" is the real-number model with the parameters that its bench characterised at the corner in the CI run. Ranges cover the injected offsets (-16, 0 and +16 mV) or the temperatures (-40, 27 and 125 C) of the row.
+Every figure below is from the CI run of commit 6970c9a (``.ci/run`` on a clean clone, 2026-12-20) unless the column says otherwise. "Extracted" means the whole readout with the drawn transconductor core from its extracted layout, every other block from its schematic and the sequencer from its routed netlist. "Schematic" is ``signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0`` on the same circuits (commit 6748915). "Model" is the real-number model with the parameters that its bench characterised at the corner in the CI run. Ranges cover the injected offsets (-16, 0 and +16 mV) or the temperatures (-40, 27 and 125 C) of the row.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +254,7 @@ The drawn core alone (``signoff/transconductor.toml``) passes KLayout's DRC, Mag
 Main curves
 -----------
 
-The curves are drawn by ``measure/plot_datasheet.py`` (``make datasheet-plots``) from the run folders that the CI run of commit ea40f79 (``.ci/run`` on a clean clone, 2026-12-20) left under ``build/signoff/rosephase``.
+The curves are drawn by ``measure/plot_datasheet.py`` (``make datasheet-plots``) from the run folders that the CI run of commit 6970c9a (``.ci/run`` on a clean clone, 2026-12-20) left under ``build/signoff/rosephase``.
 
 .. image:: datasheet_ripple.png
    :width: 80%
@@ -478,7 +478,7 @@ Area and power
 
 The drawn transconductor core is 112 by 282 um (31,700 um2) and the routed sequencer 90 by 90 um (8,100 um2, 149 cells before fill). The other blocks are not drawn yet. Their MIM capacitors add up to about 0.106 mm2 (two 70 pF in the ripple loop, two 28 pF in the integrator, most of the rest in the integrator's compensation and the fast-mode capacitors), summed from the schematics, so the readout will take about 0.2 mm2 with its resistors, devices and wiring. MOS capacitors for the ripple loop's 70 pF would save about half of that.
 
-The analog power, heater excluded, is 1.28 mW at tt, from the convert bench's supply current over periods 96 to 159 in the CI run of commit ea40f79 (``.ci/run`` on a clean clone, 2026-12-20). The logic cells share the supply and are included. The heater's own drive is outside the IP.
+The analog power, heater excluded, is 1.28 mW at tt, from the convert bench's supply current over periods 96 to 159 in the CI run of commit 6970c9a (``.ci/run`` on a clean clone, 2026-12-20). The logic cells share the supply and are included. The heater's own drive is outside the IP.
 
 What is not met
 ---------------
@@ -529,6 +529,6 @@ Every row of the specification has its bench and every planted fault exists: two
      - the regulated reference's common-gate PMOS 54 mV into triode at ff, res high, 125 C, 1.98 V; Rout 2.9 MOhm at ff, res low, 125 C, 1.62 V
      - ``doc/crossed_corners.rst``
    * - CI time (30 minutes)
-     - 57.6 min on 8 cores beside another run, 291 CPU minutes
+     - 49.4 min on 8 cores, 281 CPU minutes (about 140 minutes on 2 cores)
      - the agreement bench's transistor runs and the model's characterisations came on top of the trim and conversion runs
 

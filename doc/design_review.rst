@@ -201,7 +201,7 @@ The first landing was reviewed by reading its netlists, benches and CI waveforms
      - CI cannot hold its aim once the extracted core arrives
      - ripple at 29 of 30 minutes under load, 370 more devices
      - blocks a row by time-out
-     - Faster decks (B9), and one trim deck timed with the extracted core before its layout key landed: 45 s against 23 s on the schematic at tt
+     - Faster decks (B9), and one trim deck timed with the extracted core before its layout key landed: 45 s against 23 s on the schematic at tt. With the model, agreement and flow the longest bench under CI load takes 23.8 of its 70 minutes (convert at ff_hot), but the whole run takes 49 minutes on 8 cores and about 140 on 2 (pending as ci_time)
      - README benchmark table
    * - C4
      - A re-trim in operation lands in counted periods

@@ -20,7 +20,7 @@ The transconductor's core (pair, folding branches, aux pair, CMFB sense and CH1)
 
 ## Results
 
-The extracted columns come from `.ci/run` on a clean clone of commit ea40f79 on 2026-12-20 (`signoff run` of both configurations: `rosephase` ended in SIGNOFF OPEN with every failing row in `signoff/pending`, `transconductor` in SIGNOFF PASS). In that run every bench simulates the drawn transconductor core from its extracted layout, every other block from its schematic, and the sequencer from its routed netlist. The model rows come from the model and agreement benches of the same run, whose parameters were characterised on those netlists. The schematic column comes from `signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0` on the netlists of 6748915, which differ from ea40f79 only in the model's files (build/schematic_run), and the psrr entry there from `signoff sim signoff/rosephase.toml psrr --corner C --samples 20` on the schematic before the core was drawn, with the same bias and core netlists. The limits are the specification's; rows marked "project" are the project's own. Power at ss_cold and ff_hot is printed by the convert bench (0.83 and 2.06 mW) but judged at tt only.
+The extracted columns come from `.ci/run` on a clean clone of commit 6970c9a on 2026-12-20, which gave the same figures as a clean-clone run of ea40f79 (`signoff run` of both configurations: `rosephase` ended in SIGNOFF OPEN with every failing row in `signoff/pending`, `transconductor` in SIGNOFF PASS). In that run every bench simulates the drawn transconductor core from its extracted layout, every other block from its schematic, and the sequencer from its routed netlist. The model rows come from the model and agreement benches of the same run, whose parameters were characterised on those netlists. The schematic column comes from `signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0` on the netlists of 6748915, which differ from 6970c9a only in the model's files and the AC fixture's solver option (build/schematic_run), and the psrr entry there from `signoff sim signoff/rosephase.toml psrr --corner C --samples 20` on the schematic before the core was drawn, with the same bias and core netlists. The limits are the specification's; rows marked "project" are the project's own. Power at ss_cold and ff_hot is printed by the convert bench (0.83 and 2.06 mW) but judged at tt only.
 
 | Row | Limit | tt | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 125 C) | Schematic, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -133,13 +133,13 @@ Design-review runs, each a make target that writes its results into `doc/`, fail
 |---|---|---|
 | CPU time a drive period, old and new deck side by side | 9.8 s and 6.3 s, 1.55 times less | 20 periods of convert at tt, the deck of the first landing and the new one run at the same time on a loaded machine, schematic core |
 | trim run with the drawn core | 45 s extracted against 23 s schematic | `signoff sim signoff/rosephase.toml trim --corner tt --samples 0 --at vos_mv=16`, with and without `--schematic`, side by side, before the layout key landed |
-| model against transistors, wall time a drive period | model 64 us (1.93 s for the 30,000 periods of a 1 s conversion, noise off); transistor ripple deck 14.9 s (1,191 s for 80 periods, about 450,000 s a simulated second) | the CI run of ea40f79 at tt, model bench and agreement bench, under the full CI load |
-| characterisation of the model's parameters | 90 to 96 CPU seconds a corner | the same run's model benches (characterise_cpu_s) |
-| longest bench under the full CI load | convert at ff_hot, 28.9 of its 70 min; ripple and agreement at tt, 20.1 and 19.9 of their 60; model 1.6 of its 8 | the CI run of ea40f79, from each run's files |
-| CI wall time on a clean clone | 57 min 38 s on 8 cores, beside a two-core design-review run (`make mismatch-ripple`) for its first 52 minutes | the CI run of ea40f79 |
-| CPU time of the whole run | 291 CPU minutes, about 146 minutes on 2 cores | user and system time of the run of ea40f79, halved for 2 cores; the contention of the run beside it raises this figure, and the run of 6632c00, alone, took 193 |
+| model against transistors, wall time a drive period | model 31 us (0.92 s for the 30,000 periods of a 1 s conversion, noise off); transistor ripple deck 11.8 s (944 s for 80 periods, about 354,000 s a simulated second) | the CI run of 6970c9a at tt, model bench and agreement bench, under the full CI load |
+| characterisation of the model's parameters | 59 to 81 CPU seconds a corner | the same run's model benches (characterise_cpu_s) |
+| longest bench under the full CI load | convert at ff_hot, 23.8 of its 70 min; ripple at ff_hot and agreement at tt, 17.2 and 15.7 of their 60; model 1.1 of its 8 | the CI run of 6970c9a, from each run's files |
+| CI wall time on a clean clone | 49 min 25 s on 8 cores | the CI run of 6970c9a, alone on the machine (the run of ea40f79 took 57 min 38 s beside a two-core design-review run) |
+| CPU time of the whole run | 281 CPU minutes, about 140 minutes on 2 cores | user and system time of the run of 6970c9a, halved for 2 cores; the run of 6632c00 at the last landing took 193 |
 
-CI misses its 30-minute aim on 8 cores, and on a 2-core machine it would now pass the 120-minute limit (`signoff/pending`, ci_time). The agreement bench's three 80-period transistor runs (about 45 CPU minutes, the same deck as the ripple bench) and the model's characterisation at three corners and under the planted fault came on top of the 193 CPU minutes of the last landing, of which 69 trim runs and the four 160-period conversions are the largest shares.
+CI misses its 30-minute aim on 8 cores, and on a 2-core machine it would now pass the 120-minute limit (`signoff/pending`, ci_time). The agreement bench's three 80-period transistor runs (about 45 CPU minutes, the same deck as the ripple bench), the model's characterisation at three corners and under the planted fault, and the flow in the build came on top of the 193 CPU minutes of the last landing, of which 69 trim runs and the four 160-period conversions are the largest shares.
 
 ## Tools
 
