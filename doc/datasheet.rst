@@ -471,7 +471,7 @@ The parameters of the CI run's model benches, with the transconductor core extra
 
 The 30 kHz signal is carried as a phasor after the source pole and the transconductor's lag, and the chopper integrates the current in closed form between exact edge times. Noise is an estimate: the densities come from ``.noise`` (without KLU) and are turned into seeded sequences, white and flicker for the transconductor, 4kT times 20 kOhm for the source, and one rms draw at each comparator strobe.
 
-The model has no term for the clock-rate disturbances of about 1 mV that the transistor integrator output carries, and its ripple in the window reads 3.7 to 4.7 mV below the transistors' at every corner in the agreement bench. The agreement row is met, with at most 0.94 of its allowance used.
+The transistor integrator output of the agreement bench at tt carries wiggles of about 1 mV at roughly the clock rate, for which the model has no term, and the model's ripple in the window reads 3.7 to 4.7 mV below the transistors' at every corner. The source of that difference has not been traced. The agreement row is met, with at most 0.94 of its allowance used.
 
 Area and power
 --------------
