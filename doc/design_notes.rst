@@ -224,3 +224,12 @@ Operating points of the servo fixture
 
 Delay deck too short for a slow driver
   The phase_logic delay deck first ran a 20 ns drive period, so a heater drive slowed by a wrong load (the planted drive-capacitor slip, 7 to 15 ns) fell outside its measurement windows and the characterisation stopped instead of handing the model a late drive. The deck now runs a 100 ns period and accepts delays up to 25 ns. A 200 ns period stopped at the first ref0 fall with a time step too small.
+
+Simulation, continued
+---------------------
+
+A pol edge lost in six digits
+  The convert_toggle deck sets its pol source with ``alter @vpol[pwl]`` from control-language vectors, which ngspice writes with six significant digits. At 5.35 ms a 1 ns edge rounded to a zero-width step, and ngspice warned of non-increasing PWL time points. The edge now takes 100 ns, which six digits resolve.
+
+No Newton skip for the whole readout
+  ``.option noopiter`` halves the operating points of the AC fixture with the same solution and the same figures (lag_spread, noise and two psrr samples compared), so the AC benches use it. Tried on the whole-readout testbench it saved 2.5 s of a 37 s trim run and moved offset_mv at tt from 0.076 to 0.054 mV at the same code, so the whole-readout decks keep ngspice's default.
