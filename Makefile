@@ -5,7 +5,7 @@ BUILD := build
 # cores for the design-review runs
 SIM_JOBS ?= $(shell nproc)
 
-.PHONY: all build layout model setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag model-fixed-lag pol-toggle datasheet-plots clean
+.PHONY: all build layout model setup sim test logic-test signoff trim-sweep mismatch-ripple ripple-hot crossed-corners retrim-temperature noise-shares dead-pol fixed-lag model-fixed-lag pol-toggle solver-floor datasheet-plots clean
 
 all: build
 
@@ -20,10 +20,21 @@ build: $(GATES_BUILD)/trim_sequencer_cosim.vvp $(LOGIC_BUILD)/logic_bench model 
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/transconductor_core.gds
+layout: $(BUILD)/layout/transconductor_core.gds $(BUILD)/layout/transconductor_core.reduced.spice
 
 $(BUILD)/layout/transconductor_core.gds: layout/transconductor_core.tcl
 	$(MAGIC) layout/transconductor_core.tcl > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+
+# The netlist that the readout's benches simulate: Magic's flat extraction of the drawn core,
+# with the parallel fingers merged into multiplied devices and every capacitor kept.
+$(BUILD)/layout/extract/transconductor_core_flat.spice: $(BUILD)/layout/transconductor_core.gds layout/extract_core.tcl
+	rm -rf $(BUILD)/layout/extract
+	$(MAGIC) layout/extract_core.tcl > $(BUILD)/extract.log 2>&1 || { tail -20 $(BUILD)/extract.log; exit 1; }
+	test -s $@ || { tail -20 $(BUILD)/extract.log; exit 1; }
+
+$(BUILD)/layout/transconductor_core.reduced.spice: $(BUILD)/layout/extract/transconductor_core_flat.spice \
+  layout/reduce_netlist.py spice/transconductor_core.sp
+	$(PYTHON) layout/reduce_netlist.py --extracted-cell transconductor_core_flat $< spice/transconductor_core.sp $@
 
 # picture of the drawn core for the datasheet
 doc/transconductor_core.png: $(BUILD)/layout/transconductor_core.gds layout/plot_layout.py
@@ -50,10 +61,12 @@ SIGNOFF_RUN ?= $(BUILD)/signoff/rosephase
 datasheet-plots:
 	$(PYTHON) measure/plot_datasheet.py $(SIGNOFF_RUN) --doc doc
 
-# main job: the whole circuit converting at tt, with a plot of the integrator and the bitstream
+# Main job: the whole readout at tt from reset for 24 drive periods with a plot of the
+# integrator and the bitstream, then the model's 1 s conversion from blocks characterised at tt
 sim: build
-	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
-	$(PYTHON) measure/plot_convert.py $(BUILD)/signoff/rosephase.sim.convert/spec/convert/tt/convert.dat doc/convert_tt.png
+	signoff sim $(SIGNOFF_CONFIG) convert_short --corner tt --out $(BUILD)/sim/readout
+	$(PYTHON) measure/plot_convert.py $(BUILD)/sim/readout/spec/convert_short/tt/convert.dat doc/convert_tt.png
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --out $(BUILD)/sim/model
 
 logic-test: trim-sequencer-tb
 
@@ -101,6 +114,10 @@ noise-shares: build
 	echo "# written by make noise-shares; schematic, tt" > doc/noise_shares.txt
 	signoff sim $(SIGNOFF_CONFIG) noise_shares --corner tt --schematic --out $(BUILD)/noise_shares \
 	  >> doc/noise_shares.txt 2>&1; echo "exit status $$?" >> doc/noise_shares.txt
+
+# The whole-readout decks at the kept and at tighter solver settings (doc/solver_floor.rst)
+solver-floor: build
+	$(PYTHON) benches/solver_floor.py --jobs $(SIM_JOBS) --out doc/solver_floor.txt
 
 # pol toggled by the host inside one conversion at tt: count errors of both halves
 pol-toggle: build

@@ -1,9 +1,5 @@
-* convert: whole readout, 16 mV of filter offset, filter signal on, 160 drive periods
+* convert: whole readout, 16 mV of filter offset, filter signal on, 137 drive periods
 .param vos_mv=16 amp_uv=500 rrl_level=1 pol_level=0 refs_level=1 step_mv=0 step_at=1
 .include readout_bench.inc
-
-* A loose relative tolerance halves the Newton iterations. The count depends on
-* comparator decisions hundreds of mV apart, not on the last 0.5 %.
-.options reltol=5e-3
 .include convert_run.inc
 .end

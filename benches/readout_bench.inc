@@ -3,12 +3,16 @@
 
 .include ../spice/readout.sp
 .include filter_model.inc
+.include host_clock.inc
 .param f_drive=30e3 t_drive={1 / f_drive} t_clk={t_drive / 16}
-.param first_edge=10u reset_release=4u edge=1n clk_edge=100n
+.param first_edge=10u reset_release=4u edge=1n
 
-* Device evaluation takes most of the run time. Bypass lets a device whose terminals
-* have not moved (most logic cells, most of the time) keep its last evaluation.
-.options bypass=1
+* solver settings of every whole-readout deck (doc/solver_floor.rst)
+* Device bypass reuses a device's last evaluation while its terminals move less than the
+* tolerances, which leaves an irregular error of several nA at the integrator's virtual
+* ground, millivolts of false ripple on 28 pF. With bypass off, reltol=2e-3 gives the
+* half-period slopes of reltol=3e-4 within 0.06 nA.
+.options bypass=0 reltol=2e-3
 
 * supplies through their package resistance
 Vsupply vsup 0 {vdd}
@@ -18,10 +22,9 @@ Cvdda vdda 0 100p
 Cvddd vddd 0 100p
 
 * clocks: drive and reference edges fall on falling clk edges
-* The clock edges take 100 ns, centred where a 1 ns edge crossed half supply. Every
-* source corner cuts the time step to a tenth of the gap to the next one, so 1 ns edges
-* cost about 19 time points each, 32 times a period, for the sequencer's input bridge alone.
-Vclk clk_src 0 PULSE(0 {vdd} {first_edge - t_clk / 2 - clk_edge / 2} {clk_edge} {clk_edge} {t_clk / 2 - clk_edge} {t_clk})
+* An analog clock source cost about 11 time points an edge, more than half of a period's,
+* because every source corner cuts the next step to a tenth of the gap to the next one.
+Xclock clk host_clock vdd={vdd} t_clk={t_clk} start={first_edge - 1.5 * t_clk}
 Vdrive drive_src 0 PULSE(0 {vdd} {first_edge} {edge} {edge} {t_drive / 2 - edge} {t_drive})
 Vref0 ref0_src 0 PULSE(0 {refs_level * vdd} {first_edge + 5 * t_clk} {edge} {edge} {t_drive / 2 - edge} {t_drive})
 Vref1 ref1_src 0 PULSE(0 {refs_level * vdd} {first_edge + 7 * t_clk} {edge} {edge} {t_drive / 2 - edge} {t_drive})
@@ -32,9 +35,6 @@ Vpol pol_src 0 {pol_level * vdd}
 Vrrl rrl_src 0 {rrl_level * vdd}
 
 * host-side drivers
-* The clock feeds only the sequencer's input bridge, so it comes from a 100 Ohm source and
-* not a kit buffer, and its node carries no capacitor.
-Rclk clk_src clk 100
 Xbdrive drive_src 0 0 vddd vddd drive_in sky130_fd_sc_hd__buf_4
 Xbref0 ref0_src 0 0 vddd vddd ref0 sky130_fd_sc_hd__buf_4
 Xbref1 ref1_src 0 0 vddd vddd ref1 sky130_fd_sc_hd__buf_4

@@ -5,7 +5,7 @@
 .control
 set num_threads=1
 save v(xreadout.outp) v(xreadout.outn) v(xreadout.chp) v(trim_done)
-tran 20n 2.71m 0 100n
+tran 20n 2.71m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat v(xreadout.outp) v(xreadout.outn) v(xreadout.chp)

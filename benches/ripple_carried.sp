@@ -10,7 +10,7 @@
 .control
 set num_threads=1
 save v(xreadout.outp) v(xreadout.outn) v(xreadout.chp) v(trim_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20n 2.71m 0 100n
+tran 20n 2.71m 0 1u
 meas tran code0 find v(code0) at=2.7m
 meas tran code1 find v(code1) at=2.7m
 meas tran code2 find v(code2) at=2.7m

@@ -9,7 +9,7 @@
 .control
 set num_threads=1
 save v(xreadout.outp) v(xreadout.outn) v(xreadout.vgp) v(xreadout.vgn) v(xreadout.int_rst) v(trim_done) v(vstep) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 10n 116u 0 100n
+tran 10n 116u 0 250n
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat v(xreadout.outp) v(xreadout.outn) v(trim_done) v(vstep) v(xreadout.vgp) v(xreadout.vgn) v(xreadout.int_rst)

@@ -233,3 +233,12 @@ A pol edge lost in six digits
 
 No Newton skip for the whole readout
   ``.option noopiter`` halves the operating points of the AC fixture with the same solution and the same figures (lag_spread, noise and two psrr samples compared), so the AC benches use it. Tried on the whole-readout testbench it saved 2.5 s of a 37 s trim run and moved offset_mv at tt from 0.076 to 0.054 mV at the same code, so the whole-readout decks keep ngspice's default.
+
+Merged resistors lost their multiplier
+  The first netlist with the core's fingers merged (``layout/reduce_netlist.py``) kept Magic's fixed-width resistor, sky130_fd_pr__res_high_po_0p35 with ``m=35``. That wrapper passes only ``mult`` to the general resistor, and in a deck with no general resistor of its own instantiated with ``m``, ngspice dropped the multiplier: 35 units at 13 mV drew 0.33 uA instead of 11.4 uA. The sink degeneration was 35 times too large, and a trim at tt left the virtual grounds at 1.46 V and the code at 51. Merged resistors are now written as the general model with the wrapper's width, and a pytest case checks it.
+
+Extraction of the hierarchical core lost couplings
+  Magic's extraction of the core as drawn, with each generated device a subcell, held 2.41 pF against the 2.73 pF of signoff's own (vdda 1281 against 1592 fF, chn 8.4 against 9.6 fF). Extracted from a flattened copy, every net carries the same capacitance as in signoff's extraction, so ``layout/extract_core.tcl`` flattens first.
+
+The host clock cost half the time points
+  An analog clock source with 100 ns edges placed about 11 time points at each of its 32 edges a drive period, because every source corner cuts the next step to a tenth of the gap to the next breakpoint, and the falling edges serve the SAR register only. The clock reaches nothing but the co-simulated sequencer, so the host now drives it as a digital node from a NAND gate ring (``benches/host_clock.inc``). Its edges are exact and place one point each: 290 points a drive period against 580, and 5.0 against 7.7 CPU seconds a period at tt in 24-period ripple runs side by side. A sawtooth clock with slow falling edges saved less (5.8 s) and would have timed the SAR register by the solver's steps.

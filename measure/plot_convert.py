@@ -1,4 +1,4 @@
-"""Plot of the integrator output and the bitstream from a convert run (doc/convert_tt.png is its output)."""
+"""Plot of the integrator output and the bitstream from a convert run (make sim writes doc/convert_tt.png)."""
 
 import os
 import sys
@@ -39,7 +39,7 @@ def main(argv):
     bottom.set_ylabel("bitstream (V)")
     bottom.set_xlabel("time (ms), last 8 drive periods")
     bottom.grid(True, linewidth=0.3)
-    figure.suptitle("Whole readout at tt, 16 mV filter offset (schematic)")
+    figure.suptitle("Whole readout at tt from reset, 16 mV filter offset (extracted core)")
     figure.tight_layout()
     figure.savefig(argv[2], dpi=110)
     return 0

@@ -80,8 +80,8 @@ def count_temperature(spec, png, model_values=None):
     for corner, label in CORNERS:
         data = rm.read_wrdata(run_file(spec, "convert", corner, "convert.dat"))
         time = rm.column(data, "time")
-        bits = rm.period_bits(time, rm.column(data, "bitstream"), post.FIRST_EDGE_S, 96, 159,
-                              VDD[corner] / 2)
+        bits = rm.period_bits(time, rm.column(data, "bitstream"), post.FIRST_EDGE_S, post.COUNT_FIRST,
+                              post.COUNT_LAST, VDD[corner] / 2)
         axes.plot(CORNER_TEMPS[corner], bits.sum(), "o", label=f"transistors, {label}")
     if model_values:
         for corner, count in model_values.items():

@@ -14,6 +14,10 @@ RESET_RELEASE_S = 4e-6
 # linear range of the integrator output, differential (0.5 V a side at ss_cold)
 INTEGRATOR_SWING_V = 1.0
 
+# the 64 counted drive periods of the convert benches
+COUNT_FIRST = 72
+COUNT_LAST = 135
+
 # the SAR's two drive periods in the trim bench
 SAR_START_S = 44e-6
 SAR_STOP_S = 109e-6
@@ -43,21 +47,27 @@ def ripple():
     start = FIRST_EDGE_S + 72 * rm.PERIOD_S
     stop = FIRST_EDGE_S + 80 * rm.PERIOD_S
     value = rm.ripple_pp(time, vdiff, edges, start, stop, INTEGRATOR_SWING_V)
+    floor = rm.ripple_floor(time, vdiff, rm.column(data, "chp"), half_supply(), edges, start, stop,
+                            INTEGRATOR_SWING_V)
     print(f"ripple_mv = {value * 1e3:.4f}")
+    print(f"ripple_floor_mv = {floor * 1e3:.4f}")
 
 
 def convert(reversed_polarity=False):
     data = waves("convert.dat")
     time = rm.column(data, "time")
-    bits = rm.period_bits(time, rm.column(data, "bitstream"), FIRST_EDGE_S, 96, 159, half_supply())
+    levels = rm.period_bits(time, rm.column(data, "bitstream"), FIRST_EDGE_S, COUNT_FIRST, COUNT_LAST,
+                            half_supply())
     # the host reads bitstream xor pol
-    if reversed_polarity:
-        bits = 1 - bits
+    bits = 1 - levels if reversed_polarity else levels
     phase = rm.filter_phase_deg(environment("SIGNOFF_TEMP"))
     error = rm.count_error(bits, phase)
+    vdiff = rm.column(data, "outp") - rm.column(data, "outn")
+    scatter = rm.step_scatter(time, vdiff, levels, FIRST_EDGE_S, COUNT_FIRST)
     print(f"count = {int(bits.sum())}")
     print(f"count_expected = {64 * rm.ones_fraction(phase):.3f}")
     print(f"count_error = {error:.3f}")
+    print(f"step_scatter_mv = {scatter * 1e3:.3f}")
 
 
 def convert_toggle():

@@ -122,6 +122,51 @@ def ripple_pp(time, vdiff, edge_times, start, stop, swing):
     return float(np.max(np.abs(second)))
 
 
+def segment_slopes(time, vdiff, edge_times, start, stop, guard):
+    """Slope of vdiff inside each interval between chopper edges that lies in [start, stop].
+
+    guard is left out at both ends of each interval, where the edge itself moves charge.
+    Returns the interval ends, the slopes and the interval middles.
+    """
+    edges = np.asarray(edge_times, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 6:
+        raise MeasureError(f"only {len(edges)} chopper edges between {start:g} s and {stop:g} s")
+    slopes = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        if last - first <= 4 * guard:
+            raise MeasureError(f"chopper edges {(last - first) * 1e6:.2f} us apart, too close for the slope fit")
+        slopes.append(slope(time, vdiff, first + guard, last - guard))
+    return edges, np.array(slopes), 0.5 * (edges[:-1] + edges[1:])
+
+
+def ripple_floor(time, vdiff, chopper, level, edge_times, start, stop, swing, guard=1e-6):
+    """Part of the ripple that does not follow the chopper, as ripple_pp would read it alone.
+
+    Between chopper edges the integrator ramps at a slope a + b c, with c = +1 or -1 the
+    chopper state, since every input current that CH1 chops changes sign with it. A slow
+    change of either (the ripple loop settling) is a linear term in time. What the fitted
+    slopes leave over, integrated across each interval, is an irregular walk of the
+    integrator at the edges that no circuit state explains: the solver's floor. Its largest
+    second difference at the edges is in the same units as ripple_pp.
+    """
+    pick = (time >= start) & (time <= stop)
+    if np.any(np.abs(vdiff[pick]) > swing):
+        raise MeasureError(f"integrator output beyond {swing} V between {start:g} s and {stop:g} s")
+    edges, slopes, middles = segment_slopes(time, vdiff, edge_times, start, stop, guard)
+    state = np.where(sample(time, chopper, middles) > level, 1.0, -1.0)
+    if np.all(state == state[0]):
+        raise MeasureError("the chopper stays in one state between its edges")
+    if np.any(state[1:] == state[:-1]):
+        raise MeasureError("two intervals in a row with the same chopper state")
+    basis = np.column_stack([np.ones_like(slopes), state, middles - middles.mean()])
+    fit, *_ = np.linalg.lstsq(basis, slopes, rcond=None)
+    remainder = slopes - basis @ fit
+    walk = np.concatenate([[0.0], np.cumsum(remainder * np.diff(edges))])
+    second = walk[1:-1] - 0.5 * (walk[:-2] + walk[2:])
+    return float(np.max(np.abs(second)))
+
+
 def linear_extremes(time, value, vdiff, start, stop, swing, active=None):
     """Least and greatest value in [start, stop] while |vdiff| stays within swing.
 
@@ -179,6 +224,23 @@ def period_bits(time, bitstream, first_edge, first, last, threshold):
 
 def count_error(bits, phase_deg):
     return float(np.sum(bits) - len(bits) * ones_fraction(phase_deg))
+
+
+def step_scatter(time, vdiff, bits, first_edge, first, at=2.0 / 16):
+    """Largest spread of the integrator's step over one drive period among periods of the same bit.
+
+    vdiff is sampled a fraction at of a period after each drive edge, where no chopper or
+    strobe edge falls, so a period's step holds the reference and chopper phase of its own
+    bit only. bits[n] is the bit of period first + n. In steady state every period of one bit
+    integrates the same charge, and what spreads it is the solver.
+    """
+    bits = np.asarray(bits, dtype=int)
+    at_times = first_edge + (np.arange(first, first + len(bits) + 1) + at) * PERIOD_S
+    steps = np.diff(sample(time, vdiff, at_times))
+    spreads = [np.ptp(steps[bits == bit]) for bit in (0, 1) if np.count_nonzero(bits == bit) >= 2]
+    if not spreads:
+        raise MeasureError("fewer than two periods of either bit")
+    return float(max(spreads))
 
 
 # offset after trim

@@ -83,6 +83,75 @@ def test_ripple_fails_on_irregular_edges(damage):
         rm.ripple_pp(time, vdiff, np.array(edges), 1e-3, 9e-3, 1.0)
 
 
+# ripple floor
+
+def chopped_ramp(bumps=(), a=0.2e3, b=1.5e3, drift=0.0, invert=False):
+    """Integrator ramp between chopper edges with slope a + b c + drift t, plus bumps.
+
+    The edges follow reference switches (gaps of 135, 180 and 225 deg). bumps are
+    (interval index, extra slope in V/s), a slope that does not follow the chopper.
+    """
+    starts = np.arange(0, 40) * rm.PERIOD_S
+    lag = np.where(np.arange(40) % 3 == 0, 112.5, 157.5) / 360 * rm.PERIOD_S
+    edges = np.sort(np.concatenate([starts + lag, starts + lag + rm.PERIOD_S / 2]))
+    time = np.linspace(0, 40 * rm.PERIOD_S, 400001)
+    interval = np.searchsorted(edges, time)
+    state = np.where(interval % 2 == 0, 1.0, -1.0)
+    rate = a + b * state + drift * time
+    for index, extra in bumps:
+        rate = rate + np.where(interval == index, extra, 0.0)
+    vdiff = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))]) - 0.2
+    chopper = np.where(state > 0, 1.8, 0.0)
+    if invert:
+        chopper = 1.8 - chopper
+    return time, vdiff, chopper, edges
+
+
+def floor_of(time, vdiff, chopper, edges):
+    return rm.ripple_floor(time, vdiff, chopper, 0.9, edges, 4 * rm.PERIOD_S, 36 * rm.PERIOD_S, 1.0)
+
+
+def test_ripple_floor_of_a_clean_chopped_ramp_is_zero():
+    time, vdiff, chopper, edges = chopped_ramp(drift=2e5)
+    assert rm.ripple_pp(time, vdiff, edges, 4 * rm.PERIOD_S, 36 * rm.PERIOD_S, 1.0) > 0.01
+    assert floor_of(time, vdiff, chopper, edges) < 1e-6
+
+
+def test_ripple_floor_reads_an_irregular_slope():
+    # 100 V/s for one interval of 180 deg: a step of 1.67 mV, half of it at each edge
+    bump = 100.0
+    time, vdiff, chopper, edges = chopped_ramp(bumps=[(41, bump)])
+    length = edges[41] - edges[40]
+    assert length == pytest.approx(rm.PERIOD_S / 2, rel=1e-6)
+    assert floor_of(time, vdiff, chopper, edges) == pytest.approx(bump * length / 2, rel=0.1)
+    doubled = chopped_ramp(bumps=[(41, 2 * bump)])
+    assert floor_of(*doubled) == pytest.approx(2 * floor_of(time, vdiff, chopper, edges), rel=0.02)
+
+
+def test_ripple_floor_ignores_the_chopper_polarity():
+    plain = floor_of(*chopped_ramp(bumps=[(41, 100.0)]))
+    assert floor_of(*chopped_ramp(bumps=[(41, 100.0)], invert=True)) == pytest.approx(plain, rel=1e-6)
+    assert floor_of(*chopped_ramp(bumps=[(41, 100.0)], b=-1.5e3)) == pytest.approx(plain, rel=0.02)
+
+
+def test_ripple_floor_picks_the_worst_wherever_it_sits():
+    small, large = 40.0, 160.0
+    early = floor_of(*chopped_ramp(bumps=[(21, large), (51, small)]))
+    late = floor_of(*chopped_ramp(bumps=[(21, small), (51, large)]))
+    assert early == pytest.approx(late, rel=0.05)
+    assert early == pytest.approx(floor_of(*chopped_ramp(bumps=[(41, large)])), rel=0.1)
+
+
+def test_ripple_floor_fails_without_chopping():
+    time, vdiff, chopper, edges = chopped_ramp()
+    with pytest.raises(rm.MeasureError, match="one state"):
+        floor_of(time, vdiff, np.full_like(time, 1.8), edges)
+    with pytest.raises(rm.MeasureError, match="edges"):
+        rm.ripple_floor(time, vdiff, chopper, 0.9, edges[:5], 0.0, 40 * rm.PERIOD_S, 1.0)
+    with pytest.raises(rm.MeasureError, match="beyond"):
+        floor_of(time, vdiff + 1.5, chopper, edges)
+
+
 def test_linear_extremes_skip_the_railed_part():
     time = np.linspace(0, 10e-6, 10001)
     level = 0.8 + 0.05 * np.sin(2 * np.pi * time / 10e-6)
@@ -236,17 +305,24 @@ def test_post_fails_the_bench_on_missing_waveform(tmp_path):
 def test_post_convert_on_a_known_bitstream(tmp_path, bench, ones):
     time = np.linspace(0, 170 * rm.PERIOD_S, 34001)
     period = ((time - 10e-6) / rm.PERIOD_S).astype(int)
-    # 40 ones in periods 96 to 159: the first 40 of them high
-    bitstream = np.where((period >= 96) & (period < 136), 1.8, 0.0)
+    # 40 ones in periods 72 to 135: the first 40 of them high
+    bitstream = np.where((period >= 72) & (period < 112), 1.8, 0.0)
+    # The integrator steps 10 mV a period on ones and -5 mV on zeros. A period's charge follows
+    # its bit from its first chopper edge on, two clocks after the drive edge at the earliest.
+    charging = ((time - 10e-6) / rm.PERIOD_S - 2 / 16).astype(int)
+    rate = np.where((charging >= 72) & (charging < 112), 10e-3, -5e-3) / 200
+    vdiff = np.concatenate([[0.0], np.cumsum(rate[1:])])
     with open(tmp_path / "convert.dat", "w") as handle:
-        handle.write("time v(bitstream)\n")
-        for t, b in zip(time, bitstream):
-            handle.write(f"{t:.9e} {b:.3f}\n")
+        handle.write("time v(bitstream) v(xreadout.outp) v(xreadout.outn)\n")
+        for t, b, v in zip(time, bitstream, vdiff):
+            handle.write(f"{t:.9e} {b:.3f} {0.9 + v / 2:.9f} {0.9 - v / 2:.9f}\n")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
     result = subprocess.run([sys.executable, os.path.join(MEASURE, "post.py"), bench],
                             env=env, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert int(figures["count"]) == ones
+    # one grid point of the 200 a period is 0.075 mV of ramp
+    assert float(figures["step_scatter_mv"]) < 0.1
     expected = ones - 64 * rm.ones_fraction(rm.filter_phase_deg(27))
     assert float(figures["count_error"]) == pytest.approx(expected, abs=1e-3)
