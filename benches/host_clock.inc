@@ -1,12 +1,13 @@
-* Host clock of the sequencer, a digital node
-* The clock reaches only the co-simulated sequencer, so the host drives it as an event node.
-* A NAND gate with half a clock of delay, fed back on itself, toggles exactly every half clock
-* once run rises at start, and places no analog breakpoints. Rising edges fall at
-* start + k t_clk, k >= 1; before start the clock is high.
-.subckt host_clock clk vdd=1.8 t_clk=2.0833u start=0
-Vrun run_src 0 PWL(0 0 {start - 1n} 0 {start} {vdd})
-arun [run_src] [run] clock_run
-.model clock_run adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-aring [run clk] clk clock_ring
-.model clock_ring d_nand(rise_delay={t_clk / 2} fall_delay={t_clk / 2})
+* Host clock of the sequencer
+* A square clock costs two breakpoints an edge, and every breakpoint cuts the next time step
+* to a tenth of the gap to the next one. This clock is a sine, which crosses half supply at
+* the host's edges, and a triangle with its corners 1 ns after each crossing places one time
+* point there, where the sequencer's input bridge takes the edge. rise is the time of one
+* rising edge.
+.subckt host_clock clk vdd=1.8 t_clk=2.0833u rise=0
+.param cycles={rise / t_clk - floor(rise / t_clk)}
+Vsine sine 0 SIN({vdd / 2} {vdd / 2} {1 / t_clk} 0 0 {360 * (1 - cycles)})
+Rclk sine clk 100
+Vmark mark 0 PWL(0 0 {t_clk / 2} 1 {t_clk} 0) r=0 td={cycles * t_clk + 1n}
+Rmark mark 0 1k
 .ends host_clock

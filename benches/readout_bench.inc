@@ -10,9 +10,9 @@
 * solver settings of every whole-readout deck (doc/solver_floor.rst)
 * Device bypass reuses a device's last evaluation while its terminals move less than the
 * tolerances, which leaves an irregular error of several nA at the integrator's virtual
-* ground, millivolts of false ripple on 28 pF. With bypass off, reltol=2e-3 gives the
-* half-period slopes of reltol=3e-4 within 0.06 nA.
-.options bypass=0 reltol=2e-3
+* ground, millivolts of false ripple on 28 pF. With bypass off, reltol=5e-3 gives the
+* half-period slopes of reltol=3e-4 within 0.05 nA and the same count at ff_hot.
+.options bypass=0 reltol=5e-3
 
 * supplies through their package resistance
 Vsupply vsup 0 {vdd}
@@ -22,25 +22,20 @@ Cvdda vdda 0 100p
 Cvddd vddd 0 100p
 
 * clocks: drive and reference edges fall on falling clk edges
-* An analog clock source cost about 11 time points an edge, more than half of a period's,
-* because every source corner cuts the next step to a tenth of the gap to the next one.
-Xclock clk host_clock vdd={vdd} t_clk={t_clk} start={first_edge - 1.5 * t_clk}
+Xclock clk host_clock vdd={vdd} t_clk={t_clk} rise={first_edge - t_clk / 2}
 Vdrive drive_src 0 PULSE(0 {vdd} {first_edge} {edge} {edge} {t_drive / 2 - edge} {t_drive})
 Vref0 ref0_src 0 PULSE(0 {refs_level * vdd} {first_edge + 5 * t_clk} {edge} {edge} {t_drive / 2 - edge} {t_drive})
 Vref1 ref1_src 0 PULSE(0 {refs_level * vdd} {first_edge + 7 * t_clk} {edge} {edge} {t_drive / 2 - edge} {t_drive})
 
-* controls
-Vrst rst_src 0 PWL(0 0 {reset_release} 0 {reset_release + edge} {vdd})
-Vpol pol_src 0 {pol_level * vdd}
-Vrrl rrl_src 0 {rrl_level * vdd}
+* controls, static or switched once, straight from the host's levels
+Vrst rst_n 0 PWL(0 0 {reset_release} 0 {reset_release + edge} {vdd})
+Vpol pol 0 {pol_level * vdd}
+Vrrl rrl_en 0 {rrl_level * vdd}
 
-* host-side drivers
+* host-side drivers of the periodic inputs, whose edges the chopper timing rests on
 Xbdrive drive_src 0 0 vddd vddd drive_in sky130_fd_sc_hd__buf_4
 Xbref0 ref0_src 0 0 vddd vddd ref0 sky130_fd_sc_hd__buf_4
 Xbref1 ref1_src 0 0 vddd vddd ref1 sky130_fd_sc_hd__buf_4
-Xbrst rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
-Xbpol pol_src 0 0 vddd vddd pol sky130_fd_sc_hd__buf_2
-Xbrrl rrl_src 0 0 vddd vddd rrl_en sky130_fd_sc_hd__buf_2
 
 * filter, with a calibration step for the trim bench
 Vstep vstep 0 PWL(0 0 {step_at} 0 {step_at + 10n} {step_mv * 1m})

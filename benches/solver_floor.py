@@ -25,7 +25,7 @@ sys.path.insert(0, os.path.join(ROOT, "measure"))
 import readout_measure as rm  # noqa: E402
 
 CONFIG = "signoff/rosephase.toml"
-KEPT = "bypass=0 reltol=2e-3"
+KEPT = "bypass=0 reltol=5e-3"
 OPTIONS = re.compile(r"^\.options bypass=\S+ reltol=\S+\s*$", re.MULTILINE)
 TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)\s*$", re.MULTILINE)
 
@@ -35,14 +35,14 @@ RIPPLE_SETTINGS = [
     ("bypass_on", "bypass=1 reltol=1e-3", "100n"),
     ("reltol_1e-3_100n", "bypass=0 reltol=1e-3", "100n"),
     ("reltol_1e-3", "bypass=0 reltol=1e-3", None),
+    ("reltol_2e-3", "bypass=0 reltol=2e-3", None),
     ("kept", KEPT, None),
-    ("reltol_3e-3", "bypass=0 reltol=3e-3", None),
-    ("reltol_5e-3", "bypass=0 reltol=5e-3", None),
     ("kept_gear", KEPT + " method=gear", None),
 ]
 # The template run itself has the kept setting in the trim and convert parts.
-TRIM_SETTINGS = [("reltol_1e-3", "bypass=0 reltol=1e-3", None), ("reltol_3e-4_100n", "bypass=0 reltol=3e-4", "100n")]
-CONVERT_SETTINGS = [("reltol_1e-3", "bypass=0 reltol=1e-3", None)]
+TRIM_SETTINGS = [("reltol_2e-3", "bypass=0 reltol=2e-3", None), ("reltol_3e-4_100n", "bypass=0 reltol=3e-4", "100n")]
+CONVERT_SETTINGS = [("reltol_2e-3", "bypass=0 reltol=2e-3", None), ("reltol_1e-3", "bypass=0 reltol=1e-3", None),
+                    ("reltol_3e-4", "bypass=0 reltol=3e-4", None)]
 
 FIRST_EDGE_S = 10e-6
 SLOPE_WINDOW = (14, 24)
@@ -226,7 +226,8 @@ def convert_part(work, jobs, lines):
             (name, options, seconds, folder) for (name, options, _), seconds, folder in zip(CONVERT_SETTINGS, cpu, folders)]:
         figures = post(folder, "convert", 1.98, 125)
         lines.append(f"{name:18s} {options:34s} cpu_s {seconds:7.1f} count {figures['count']:.0f} count_error "
-                     f"{figures['count_error']:7.3f} step_scatter_mv {figures['step_scatter_mv']:.3f}")
+                     f"{figures['count_error']:7.3f} count_error_balance {figures['count_error_balance']:7.3f} "
+                     f"step_scatter_mv {figures['step_scatter_mv']:.3f}")
 
 
 def main(argv=None):

@@ -241,4 +241,7 @@ Extraction of the hierarchical core lost couplings
   Magic's extraction of the core as drawn, with each generated device a subcell, held 2.41 pF against the 2.73 pF of signoff's own (vdda 1281 against 1592 fF, chn 8.4 against 9.6 fF). Extracted from a flattened copy, every net carries the same capacitance as in signoff's extraction, so ``layout/extract_core.tcl`` flattens first.
 
 The host clock cost half the time points
-  An analog clock source with 100 ns edges placed about 11 time points at each of its 32 edges a drive period, because every source corner cuts the next step to a tenth of the gap to the next breakpoint, and the falling edges serve the SAR register only. The clock reaches nothing but the co-simulated sequencer, so the host now drives it as a digital node from a NAND gate ring (``benches/host_clock.inc``). Its edges are exact and place one point each: 290 points a drive period against 580, and 5.0 against 7.7 CPU seconds a period at tt in 24-period ripple runs side by side. A sawtooth clock with slow falling edges saved less (5.8 s) and would have timed the SAR register by the solver's steps.
+  A square clock source with 100 ns edges placed about 11 time points at each of its 32 edges a drive period, because every source corner cuts the next step to a tenth of the gap to the next breakpoint. The host's clock is now a sine through the same 100 Ohm, which crosses half supply at the host's edge times, and a triangle source in the same bench whose corners fall 1 ns after each crossing places one time point there, where the sequencer's input bridge takes the edge (``benches/host_clock.inc``). In 24-period ripple runs side by side at tt that cut a drive period from 583 to 373 time points and from 6.1 to 3.9 CPU seconds.
+
+A digital host clock broke the co-simulation
+  Driving the sequencer's clock as an XSPICE digital node from a NAND gate ring placed one time point an edge, but ngspice then rejected analog steps that ended on clock events the sequencer had already taken. Icarus cannot go back, and the shim printed 159 time reversals in one conversion at ff_hot. The conversion read a ones fraction of 0.907 where the same deck with an analog clock read 0.811, a count error of 6.2. With the clock on an analog node through the input bridge there are no reversals, since the bridge posts an edge only at an accepted time point.

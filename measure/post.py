@@ -64,9 +64,13 @@ def convert(reversed_polarity=False):
     error = rm.count_error(bits, phase)
     vdiff = rm.column(data, "outp") - rm.column(data, "outn")
     scatter = rm.step_scatter(time, vdiff, levels, FIRST_EDGE_S, COUNT_FIRST)
+    balance = rm.balance_ones(time, vdiff, levels, FIRST_EDGE_S, COUNT_FIRST)
+    if reversed_polarity:
+        balance = len(levels) - balance
     print(f"count = {int(bits.sum())}")
     print(f"count_expected = {64 * rm.ones_fraction(phase):.3f}")
     print(f"count_error = {error:.3f}")
+    print(f"count_error_balance = {balance - 64 * rm.ones_fraction(phase):.3f}")
     print(f"step_scatter_mv = {scatter * 1e3:.3f}")
 
 

@@ -226,21 +226,47 @@ def count_error(bits, phase_deg):
     return float(np.sum(bits) - len(bits) * ones_fraction(phase_deg))
 
 
-def step_scatter(time, vdiff, bits, first_edge, first, at=2.0 / 16):
-    """Largest spread of the integrator's step over one drive period among periods of the same bit.
+def period_steps(time, vdiff, periods, first_edge, first, at=2.0 / 16):
+    """The integrator's step over each of periods drive periods from first on.
 
     vdiff is sampled a fraction at of a period after each drive edge, where no chopper or
     strobe edge falls, so a period's step holds the reference and chopper phase of its own
-    bit only. bits[n] is the bit of period first + n. In steady state every period of one bit
+    bit only.
+    """
+    at_times = first_edge + (np.arange(first, first + periods + 1) + at) * PERIOD_S
+    return np.diff(sample(time, vdiff, at_times))
+
+
+def step_scatter(time, vdiff, bits, first_edge, first):
+    """Largest spread of the integrator's step over one drive period among periods of the same bit.
+
+    bits[n] is the bit of period first + n. In steady state every period of one bit
     integrates the same charge, and what spreads it is the solver.
     """
     bits = np.asarray(bits, dtype=int)
-    at_times = first_edge + (np.arange(first, first + len(bits) + 1) + at) * PERIOD_S
-    steps = np.diff(sample(time, vdiff, at_times))
+    steps = period_steps(time, vdiff, len(bits), first_edge, first)
     spreads = [np.ptp(steps[bits == bit]) for bit in (0, 1) if np.count_nonzero(bits == bit) >= 2]
     if not spreads:
         raise MeasureError("fewer than two periods of either bit")
     return float(max(spreads))
+
+
+def balance_ones(time, vdiff, bits, first_edge, first):
+    """Ones that balance the integrator's charge over the counted periods.
+
+    A window's count differs from the loop's balance by the integrator's change across the
+    window, which is worth up to a count or so. With the mean step of each bit, n1 s1 + n0 s0
+    is that change exactly, so n1 - change / (s1 - s0) = -n s0 / (s1 - s0) is the count with
+    the end states taken out, and it follows the loop's balance rather than one decision.
+    """
+    bits = np.asarray(bits, dtype=int)
+    steps = period_steps(time, vdiff, len(bits), first_edge, first)
+    if np.count_nonzero(bits == 1) < 1 or np.count_nonzero(bits == 0) < 1:
+        raise MeasureError("the balance needs periods of both bits")
+    ones, zeros = steps[bits == 1].mean(), steps[bits == 0].mean()
+    if not ones < 0 < zeros and not zeros < 0 < ones:
+        raise MeasureError(f"the steps of both bits have one sign ({ones * 1e3:.2f} and {zeros * 1e3:.2f} mV)")
+    return float(-len(bits) * zeros / (ones - zeros))
 
 
 # offset after trim

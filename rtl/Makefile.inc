@@ -58,6 +58,6 @@ cosim-smoke: $(GATES_BUILD)/trim_sequencer_cosim.vvp
 	mkdir -p $(RTL_BUILD)/cosim_smoke
 	sed 's|$$ROOT|$(CURDIR)|g' spice/trim_sequencer_cosim.inc > $(RTL_BUILD)/cosim_smoke/trim_sequencer_cosim.inc
 	sed -e 's|\.\./\.\./spice/trim_sequencer_cosim.inc|trim_sequencer_cosim.inc|' \
-	    -e 's|\.\./\.\./spice/|$(CURDIR)/spice/|' -e 's|\.\./\.\./benches/|$(CURDIR)/benches/|' \
+	    -e 's|\.\./\.\./spice/|$(CURDIR)/spice/|' \
 	    blocks/phase_logic/cosim_smoke.sp > $(RTL_BUILD)/cosim_smoke/cosim_smoke.sp
 	cd $(RTL_BUILD)/cosim_smoke && ngspice -b cosim_smoke.sp

@@ -243,6 +243,63 @@ def test_period_bits_sample_mid_period():
     assert list(bits) == [0, 1, 0, 1, 0, 1, 0, 1]
 
 
+# integrator steps of the convert benches
+
+def stepped_integrator(steps_mv):
+    """vdiff stepping once a period, mid-period, by the given mV."""
+    time = np.linspace(0, (len(steps_mv) + 2) * rm.PERIOD_S, 20001)
+    edges = 10e-6 + (np.arange(len(steps_mv)) + 0.5) * rm.PERIOD_S
+    vdiff = sum(np.where(time > edge, step * 1e-3, 0.0) for edge, step in zip(edges, steps_mv))
+    return time, vdiff
+
+
+def test_step_scatter_reads_one_odd_period():
+    bits = np.array([1, 0] * 10)
+    steps = np.where(bits == 1, 12.0, -4.0)
+    time, vdiff = stepped_integrator(steps)
+    assert rm.step_scatter(time, vdiff, bits, 10e-6, 0) < 1e-9
+    for odd in (3, 4):
+        changed = steps.copy()
+        changed[odd] += 3.0
+        time, vdiff = stepped_integrator(changed)
+        assert rm.step_scatter(time, vdiff, bits, 10e-6, 0) == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_step_scatter_takes_the_worse_bit():
+    bits = np.array([1, 1, 0, 1, 0, 0, 1, 0] * 3)
+    for ones, zeros in ((1.0, 2.5), (2.5, 1.0)):
+        steps = np.where(bits == 1, 12.0, -4.0)
+        steps[0] += ones
+        steps[2] += zeros
+        time, vdiff = stepped_integrator(steps)
+        assert rm.step_scatter(time, vdiff, bits, 10e-6, 0) == pytest.approx(2.5e-3, rel=1e-6)
+
+
+def test_step_scatter_needs_repeated_bits():
+    time, vdiff = stepped_integrator([5.0, -5.0])
+    with pytest.raises(rm.MeasureError):
+        rm.step_scatter(time, vdiff, [1, 0], 10e-6, 0)
+
+
+def test_balance_ones_ignores_the_end_states():
+    # steps of -30 and +90 mV balance at three quarters ones, 48 of 64
+    for ones in (47, 48, 49):
+        bits = np.random.default_rng(ones).permutation([1] * ones + [0] * (64 - ones))
+        time, vdiff = stepped_integrator(np.where(bits == 1, -30.0, 90.0))
+        assert rm.balance_ones(time, vdiff, bits, 10e-6, 0) == pytest.approx(48.0, abs=1e-6)
+    # a bit's step twice as large moves the balance
+    time, vdiff = stepped_integrator(np.where(bits == 1, -60.0, 90.0))
+    assert rm.balance_ones(time, vdiff, bits, 10e-6, 0) == pytest.approx(64 * 0.6, abs=1e-6)
+
+
+def test_balance_ones_needs_both_bits_of_opposite_steps():
+    time, vdiff = stepped_integrator([5.0] * 10)
+    with pytest.raises(rm.MeasureError, match="both bits"):
+        rm.balance_ones(time, vdiff, [1] * 10, 10e-6, 0)
+    with pytest.raises(rm.MeasureError, match="one sign"):
+        rm.balance_ones(time, vdiff, [1, 0] * 5, 10e-6, 0)
+
+
 # offset
 
 def test_residual_offset_from_two_slopes():
@@ -324,5 +381,9 @@ def test_post_convert_on_a_known_bitstream(tmp_path, bench, ones):
     assert int(figures["count"]) == ones
     # one grid point of the 200 a period is 0.075 mV of ramp
     assert float(figures["step_scatter_mv"]) < 0.1
+    # steps of 10 and -5 mV balance at a third ones, whatever the window counted
+    balance = 64 / 3 if bench == "convert" else 64 * 2 / 3
+    expected = balance - 64 * rm.ones_fraction(rm.filter_phase_deg(27))
+    assert float(figures["count_error_balance"]) == pytest.approx(expected, abs=0.05)
     expected = ones - 64 * rm.ones_fraction(rm.filter_phase_deg(27))
     assert float(figures["count_error"]) == pytest.approx(expected, abs=1e-3)

@@ -7,7 +7,6 @@ trim sequencer co-simulated with phase_logic and the comparator
 .include ../../spice/comparator.sp
 .include ../../spice/phase_logic.sp
 .include ../../spice/trim_sequencer_cosim.inc
-.include ../../benches/host_clock.inc
 
 * clk rises half a clock away from the drive edges
 .param tclk={1/480k}
@@ -16,13 +15,14 @@ trim sequencer co-simulated with phase_logic and the comparator
 vdd vdd 0 {vdd}
 
 * stimulus
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 vdrive drive_src 0 pulse(0 {vdd} {tdrive} 1n 1n {tdrive/2-1n} {tdrive})
 vref0 ref0_src 0 pulse(0 {vdd} {tdrive+5*tclk} 1n 1n {tdrive/2-1n} {tdrive})
 vref1 ref1_src 0 pulse(0 {vdd} {tdrive+7*tclk} 1n 1n {tdrive/2-1n} {tdrive})
 vrst rst_src 0 pwl(0 0 5u 0 5.001u {vdd})
 vpol pol_src 0 0
 ven rrl_en 0 {vdd}
-xclock clk host_clock vdd={vdd} t_clk={tclk} start={tclk/2}
+xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xbdrive drive_src 0 0 vdd vdd drive_in sky130_fd_sc_hd__buf_2
 xbref0 ref0_src 0 0 vdd vdd ref0 sky130_fd_sc_hd__buf_2
 xbref1 ref1_src 0 0 vdd vdd ref1 sky130_fd_sc_hd__buf_2
