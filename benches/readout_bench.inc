@@ -10,9 +10,10 @@
 * solver settings of every whole-readout deck (doc/solver_floor.rst)
 * Device bypass reuses a device's last evaluation while its terminals move less than the
 * tolerances, which leaves an irregular error of several nA at the integrator's virtual
-* ground, millivolts of false ripple on 28 pF. With bypass off, reltol=5e-3 gives the
-* half-period slopes of reltol=3e-4 within 0.05 nA and the same count at ff_hot.
-.options bypass=0 reltol=5e-3
+* ground, millivolts of false ripple on 28 pF. With bypass off, reltol=2e-3 gives the
+* half-period slopes of reltol=3e-4 within 0.02 nA. At reltol=5e-3 a step across the SAR's
+* reset flipped the comparator's latched decision in one trim of the mismatch run.
+.options bypass=0 reltol=2e-3
 
 * supplies through their package resistance
 Vsupply vsup 0 {vdd}

@@ -25,7 +25,7 @@ sys.path.insert(0, os.path.join(ROOT, "measure"))
 import readout_measure as rm  # noqa: E402
 
 CONFIG = "signoff/rosephase.toml"
-KEPT = "bypass=0 reltol=5e-3"
+KEPT = "bypass=0 reltol=2e-3"
 OPTIONS = re.compile(r"^\.options bypass=\S+ reltol=\S+\s*$", re.MULTILINE)
 TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)\s*$", re.MULTILINE)
 
@@ -35,14 +35,14 @@ RIPPLE_SETTINGS = [
     ("bypass_on", "bypass=1 reltol=1e-3", "100n"),
     ("reltol_1e-3_100n", "bypass=0 reltol=1e-3", "100n"),
     ("reltol_1e-3", "bypass=0 reltol=1e-3", None),
-    ("reltol_2e-3", "bypass=0 reltol=2e-3", None),
     ("kept", KEPT, None),
+    ("reltol_5e-3", "bypass=0 reltol=5e-3", None),
     ("kept_gear", KEPT + " method=gear", None),
 ]
 # The template run itself has the kept setting in the trim and convert parts.
-TRIM_SETTINGS = [("reltol_2e-3", "bypass=0 reltol=2e-3", None), ("reltol_3e-4_100n", "bypass=0 reltol=3e-4", "100n")]
-CONVERT_SETTINGS = [("reltol_2e-3", "bypass=0 reltol=2e-3", None), ("reltol_1e-3", "bypass=0 reltol=1e-3", None),
-                    ("reltol_3e-4", "bypass=0 reltol=3e-4", None)]
+TRIM_SETTINGS = [("reltol_1e-3", "bypass=0 reltol=1e-3", None), ("reltol_3e-4_100n", "bypass=0 reltol=3e-4", "100n"),
+                 ("reltol_5e-3", "bypass=0 reltol=5e-3", None)]
+CONVERT_SETTINGS = [("reltol_1e-3", "bypass=0 reltol=1e-3", None), ("reltol_3e-4", "bypass=0 reltol=3e-4", None)]
 
 FIRST_EDGE_S = 10e-6
 SLOPE_WINDOW = (14, 24)
@@ -52,16 +52,24 @@ class FloorError(Exception):
     pass
 
 
-def template(bench, corner, out, extra=()):
-    """Runs one bench at one corner through signoff and returns its run folder."""
+def template(bench, corner, out, extra=(), pick=None):
+    """Runs one bench at one corner through signoff and returns its run folder.
+
+    signoff runs ngspice with its own .spiceinit (HSPICE compatibility among others) in
+    out/spice, which the copies must read too, so that they simulate the same circuit.
+    """
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     spec = os.path.join(out, "spec", bench)
     folders = sorted(os.path.join(spec, name) for name in os.listdir(spec)) if os.path.isdir(spec) else []
     if result.returncode != 0 and not folders:
         raise FloorError(f"signoff sim {bench} --corner {corner} failed: {result.stderr.strip()[-300:]}")
+    if pick:
+        folders = [folder for folder in folders if os.path.basename(folder) == pick]
     if len(folders) != 1:
-        raise FloorError(f"expected one run folder under {spec}, found {len(folders)}")
+        raise FloorError(f"expected one run folder {pick or ''} under {spec}, found {len(folders)}")
+    if not os.path.isfile(os.path.join(out, "spice", ".spiceinit")):
+        raise FloorError(f"signoff left no .spiceinit in {os.path.join(out, 'spice')}")
     return folders[0]
 
 
@@ -82,10 +90,12 @@ def variant(source, folder, options, step):
     return folder
 
 
-def run_deck(folder):
-    """Runs the deck in folder and returns its CPU seconds; a failed run raises."""
+def run_deck(folder, init):
+    """Runs the deck in folder with the .spiceinit in init and returns its CPU seconds; a failed run raises."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=init)
     with open(os.path.join(folder, "run.log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=env)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     if process.returncode != 0:
@@ -104,8 +114,10 @@ def post(folder, bench, vdd, temp):
 
 def run_all(source, root, settings, jobs):
     folders = [variant(source, os.path.join(root, name), options, step) for name, options, step in settings]
+    # the template's own signoff out folder holds the .spiceinit
+    init = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(source))), "spice")
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(run_deck, folders)), folders
+        return list(pool.map(lambda folder: run_deck(folder, init), folders)), folders
 
 
 def ripple_slopes(folder):
@@ -218,6 +230,25 @@ def trim_part(work, jobs, lines):
                      f"{figures['vg_cm_linear_max']:.4f}")
 
 
+def trim_sample_part(work, jobs, lines):
+    """The mismatch sample whose trim the comparator's latch decided at reltol=5e-3."""
+    sample = "tt_vos_mv_0_sample_18"
+    source = template("trim", "tt", os.path.join(work, "trim_sample_template"),
+                      ["--samples", "20", "--at", "vos_mv=0", "-j", str(jobs)], pick=sample)
+    cpu, folders = run_all(source, os.path.join(work, "trim_sample"), TRIM_SETTINGS, jobs)
+    lines.append(f"trim at tt, 0 mV, {sample} (cpu of the kept run not measured, since signoff ran it)")
+    for name, options, seconds, folder in [("kept", KEPT, float("nan"), source)] + [
+            (name, options, seconds, folder) for (name, options, _), seconds, folder in zip(TRIM_SETTINGS, cpu, folders)]:
+        with open(os.path.join(folder, "run.log")) as handle:
+            code = re.search(r"^trim_code = (\S+)", handle.read(), re.MULTILINE)
+        try:
+            offset = f"{post(folder, 'trim', 1.8, 27)['offset_mv']:8.4f}"
+        except FloorError as error:
+            offset = f"none ({str(error).split(': ')[-1]})"
+        lines.append(f"{name:18s} {options:34s} cpu_s {seconds:7.1f} trim_code "
+                     f"{float(code.group(1)) if code else float('nan'):.0f} offset_mv {offset}")
+
+
 def convert_part(work, jobs, lines):
     source = template("convert", "ff_hot", os.path.join(work, "convert_template"))
     cpu, folders = run_all(source, os.path.join(work, "convert"), CONVERT_SETTINGS, jobs)
@@ -235,9 +266,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "solver_floor"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
-    parser.add_argument("--part", choices=["ripple", "profile", "trim", "convert", "all"], default="all")
+    parser.add_argument("--part", choices=["ripple", "profile", "trim", "trim_sample", "convert", "all"],
+                        default="all")
     args = parser.parse_args(argv)
-    parts = {"ripple": ripple_part, "profile": profile_part, "trim": trim_part, "convert": convert_part}
+    parts = {"ripple": ripple_part, "profile": profile_part, "trim": trim_part, "trim_sample": trim_sample_part,
+             "convert": convert_part}
     lines = [f"# written by make solver-floor ({' '.join(sys.argv[1:])})"]
     status = 0
     for name in (parts if args.part == "all" else [args.part]):

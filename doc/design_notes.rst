@@ -245,3 +245,6 @@ The host clock cost half the time points
 
 A digital host clock broke the co-simulation
   Driving the sequencer's clock as an XSPICE digital node from a NAND gate ring placed one time point an edge, but ngspice then rejected analog steps that ended on clock events the sequencer had already taken. Icarus cannot go back, and the shim printed 159 time reversals in one conversion at ff_hot. The conversion read a ones fraction of 0.907 where the same deck with an analog clock read 0.811, a count error of 6.2. With the clock on an analog node through the input bridge there are no reversals, since the bridge posts an edge only at an accepted time point.
+
+A loose tolerance flipped a latched decision
+  At ``reltol=5e-3`` the short ripple and conversion runs matched the tightest settings, but one trim of the mismatch run (tt, 0 mV, sample 18) ended on code 48 where ``reltol=2e-3``, ``1e-3`` and ``3e-4`` all give 32. The sequencer raises the comparator's strobe and the integrator's reset on the same clock edge. The comparator latched the right decision, and 30 ns later, in one long step across the reset pulling its inputs together, the solver's next solution had the SR latch in its other state. The whole-readout decks keep ``reltol=2e-3``, and ``make solver-floor`` reruns that sample at each setting.

@@ -48,12 +48,16 @@ Substrate tap bars run under every NMOS row, and every PMOS row has an n-tap bar
 The extracted netlist
 ---------------------
 
-``signoff`` extracts capacitance only, and the extracted netlist holds 363 devices against the schematic's 30. Each finger of a generated device comes out as a transistor of its own, with the finger's width and no ``mult``, and the drawn finger widths are wider than the schematic's units where that saved fingers (the input pair is drawn with 10 um fingers where the schematic has 5 um units). LVS compares the total width of parallel devices, so both views match. In a mismatch run every extracted finger takes its own draw with the sigma of its own area, and the fingers of one device average like the units of the real device. The schematic reaches the same spread by giving ``mult=N`` to its multiplied devices, so the offset and psrr samples of the two views have the same statistics but not the same draws.
+Magic's extraction holds 363 devices against the schematic's 30. Each finger of a generated device comes out as a transistor of its own, with the finger's width and no ``mult``, and the drawn finger widths are wider than the schematic's units where that saved fingers (the input pair is drawn with 10 um fingers where the schematic has 5 um units). LVS compares the total width of parallel devices, so both views match.
+
+The readout's benches do not simulate that netlist as it is. ``make build`` extracts a flat copy of the core with Magic (``layout/extract_core.tcl``, capacitance only), and ``layout/reduce_netlist.py`` merges every group of fingers with the same model, size, gate, body and channel nets into one device with ``m=N`` and ``mult=N``, with the junction areas and perimeters of the group summed and written per unit. Every capacitor is kept, and the capacitors between the same two nets are summed into one. The result has 32 devices and 226 capacitors. A pytest case compares each net's total capacitance and each group's total width with Magic's netlist, and ``signoff/rosephase.toml`` names the merged netlist in the core's ``extracted`` key, so signoff matches it against the schematic before it simulates it. The flat copy matters: extracted with the generated devices as subcells, Magic found 2.41 pF against 2.73 pF flat, because the couplings between subcells and the wiring over them were lost.
+
+In a mismatch run each merged device takes one draw with the sigma of N units, where the extracted fingers took N draws with the sigma of one unit each. Both give the same spread, but not the same samples, so the offset and psrr samples of the merged netlist differ from those of the finger-by-finger netlist of earlier runs. The schematic reaches the same spread by giving ``mult=N`` to its multiplied devices. ``signoff/transconductor.toml`` still simulates Magic's own extraction finger by finger for its lag row, which gives a check of the merged netlist: both lag rows read the same figures.
 
 Checks and figures
 ------------------
 
-``signoff run signoff/transconductor.toml`` runs KLayout's DRC on one thread and Magic's full rules, LVS with netgen, the extraction, and the lag row on the extracted core alone (every other block from its schematic). ``signoff/rosephase.toml`` names the same GDS in a ``[[cell]]`` entry, so every bench of the whole readout simulates the extracted core. A trim run at tt took 45 s with it against 23 s on the schematic (``signoff sim signoff/rosephase.toml trim --corner tt --samples 0 --at vos_mv=16``, with and without ``--schematic``, side by side).
+``signoff run signoff/transconductor.toml`` runs KLayout's DRC on one thread and Magic's full rules, LVS with netgen, the extraction, and the lag row on the extracted core alone (every other block from its schematic). ``signoff/rosephase.toml`` names the same GDS and the merged netlist in a ``[[cell]]`` entry, so every bench of the whole readout simulates the extracted core.
 
 The planted layout fault
 ------------------------

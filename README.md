@@ -76,10 +76,10 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 
 | Command | What it does |
 |---|---|
-| `make setup sim` | installs the Python packages, then runs the whole circuit at tt for 160 drive periods and writes `doc/convert_tt.png` (integrator output and bitstream) |
+| `make setup sim` | installs the Python packages, builds, runs the whole readout at tt from reset for 24 drive periods (trim, fast-mode settling, bitstream) and writes `doc/convert_tt.png`, then characterises the blocks at tt and runs the model's 1 s conversion, which prints its phase error and counts |
 | `make setup test` | installs the Python packages, builds everything (the sequencer through the flow, the model, the drawn core), then passes the tests: the sequencer's Icarus testbench and the pytest tests of the measurement code and the model |
 
-Other targets: `make flow` (the sequencer through ORFS into `build/flow`), `make model` (the Verilator model), `make logic-bench`, `make model-fixed-lag` (the committed fixed lag of the model), `make datasheet-plots` (the datasheet's curves from a sign-off run's folders).
+Other targets: `make flow` (the sequencer through ORFS into `build/flow`), `make model` (the Verilator model), `make logic-bench`, `make model-fixed-lag` (the committed fixed lag of the model), `make solver-floor` (the whole-readout decks at the kept and at tighter solver settings), `make datasheet-plots` (the datasheet's curves from a sign-off run's folders).
 
 `make signoff` runs the whole sign-off and prints `signoff/pending`. The project needs the `signoff` command, which is the sign-off: only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, a run ends in `SIGNOFF OPEN` at best.
 
@@ -90,7 +90,7 @@ One bench at one corner while designing: `signoff sim signoff/rosephase.toml BEN
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf subcircuit a file (transconductor_core, transconductor_bias, trim_dac, integrator, ripple_loop, comparator, bias, phase_logic), the top level `readout.sp`, the wrapper `transconductor.sp` that joins the transconductor's two leaves, and the co-simulation wrapper of the sequencer |
-| `layout/` | the Magic Tcl script that draws `transconductor_core` from the kit's device generators, and the generator of its picture |
+| `layout/` | the Magic Tcl script that draws `transconductor_core` from the kit's device generators, the script that extracts it flat, the generator of the merged netlist that the readout's benches simulate, and the generator of its picture |
 | `rtl/`, `tb/` | `trim_sequencer` in SystemVerilog and its d_cosim wrapper; its Icarus testbench (reset test) and the self-checking logic bench around the model |
 | `flow/` | the ORFS configuration, SDC and scripts that route the sequencer on sky130hd and report its violations and slack |
 | `model/` | the real-number model (one SystemVerilog module a block, the Verilator host and `run_model.py`), its characterisation decks and script, and the committed fixed lag |
@@ -101,15 +101,15 @@ One bench at one corner while designing: `signoff sim signoff/rosephase.toml BEN
 | `doc/` | the datasheet, the drawn core, design notes, the design review table, attempts at missed rows, and the results of the design-review make targets |
 | `tests/` | pytest tests, their cases, and the planted faults |
 
-`make build` routes the sequencer and compiles its gate-level co-simulation, builds the model and the logic bench with Verilator, writes the opened loops of the stability bench and draws the core into `build/layout/transconductor_core.gds`; Magic's full DRC runs in the same script and a fault stops the build.
+`make build` routes the sequencer and compiles its gate-level co-simulation, builds the model and the logic bench with Verilator, writes the opened loops of the stability bench and draws the core into `build/layout/transconductor_core.gds`; Magic's full DRC runs in the same script and a fault stops the build. Magic then extracts a flat copy of the core, and `layout/reduce_netlist.py` merges its parallel fingers into devices with `m=N` and `mult=N` and keeps every capacitor, summed between each pair of nets (`build/layout/transconductor_core.reduced.spice`, 32 devices against Magic's 363). `signoff/rosephase.toml` names that netlist in the core's `extracted` key, and signoff matches it against the schematic before any bench uses it.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | trim | whole readout from reset, ripple loop off, references held so CH1 stays static; the residual comes from the integrator slope before and after a 1 mV input step 3 us after trim_done | offset_mv, done_periods, trim_code, vg_cm_min, vg_cm_max, and vg_cm_linear_min and _max while the integrator integrates within its linear range |
-| ripple | whole readout, 16 mV, filter signal off, 80 periods; second difference of outp - outn at every CH1 edge in periods 72 to 80, failed when the integrator leaves plus or minus 1 V or the edges are irregular | ripple_mv |
-| convert | whole readout, 16 mV, filter on, 160 periods; bits of periods 96 to 159 against 64 mu(phi) | count_error, power_mw |
+| ripple | whole readout, 16 mV, filter signal off, 80 periods; second difference of outp - outn at every CH1 edge in periods 72 to 80, failed when the integrator leaves plus or minus 1 V or the edges are irregular; the same second difference of what the half-period slopes leave after the part that follows the chopper | ripple_mv, ripple_floor_mv |
+| convert | whole readout, 16 mV, filter on, 137 periods; bits of periods 72 to 135 against 64 mu(phi); the spread of the integrator's step over a period among periods of one bit; the count with the integrator's end states taken out | count_error, power_mw, step_scatter_mv, count_error_balance |
 | convert_reversed | as convert with pol high from reset, at ff_hot where mu is 0.79; the host's count is of bitstream xor pol | count_error |
 | lag, lag_spread, psrr, noise | bias, transconductor with CH1 static, trim DAC at the code a SAR search in the deck finds for +16 mV, integrator held by a slow differential servo; lag from the pins, lag_spread from the filter EMF less the fixed lag of tt at 27 C, psrr from 0.5 Hz to 500 kHz, noise from `.noise` without the filter's own 2 x 10 kOhm | lag_deg, lag_spread_mdeg, psrr_db, noise_nv_rthz |
 | chopper_skew | phase_logic alone with the CH1 and CH3 gates and wire on chp and chn; drive_out against each chopper edge, both edges, pol low and high | chopper_skew_ps, chopper_cross_ps |
@@ -123,7 +123,7 @@ One bench at one corner while designing: `signoff sim signoff/rosephase.toml BEN
 
 The filter model is a bench element. A tank tuned to 30 kHz picks the fundamental out of drive_out, and its capacitor voltage and inductor current give sin and cos, which are mixed to the phase -s sqrt(pi f / D(T)) of the temperature. So the signal's start, sign and phase all come from the heater drive, and the 16 mV offset and the 10 kOhm per side are present from t = 0. Its common mode is vdd/8, where the PMOS input pair has headroom at ss_cold.
 
-The clock reaches the readout through 100 Ohm from a source with 100 ns edges, since it feeds only the sequencer's input bridge and 1 ns edges cost most of the time points. Every other input comes through a kit buffer with 1 ns edges. The convert benches run with `reltol=5e-3` and a 1 us maximum step, the others at ngspice's default tolerances, and every whole-circuit deck with device bypass.
+The clock feeds only the sequencer's input bridge. It is a sine through 100 Ohm that crosses half supply at the host's edge times, and a triangle source in the bench places a time point 1 ns after each crossing, where the bridge takes the edge (`benches/host_clock.inc`). drive_in, ref0 and ref1 come through kit buffers with 1 ns edges, and rst_n, pol and rrl_en straight from the host's levels. Every whole-readout deck runs with device bypass off and `reltol=5e-3`, the solver floor found by `make solver-floor` (`doc/solver_floor.rst`), with steps of up to 1 us (250 ns in the trim bench, whose slope windows are 1 us long).
 
 Design-review runs, each a make target that writes its results into `doc/`, failures too: `trim-sweep`, `mismatch-ripple`, `ripple-hot`, `crossed-corners` (each block's short decks at the crossed corners, and the benches with rows at ss_cold with 1.98 V and ff_hot with 1.62 V), `retrim-temperature` (the whole readout trimmed at one end of the temperature range and run at the other), `noise-shares` (each device's share of the input noise, schematic), `dead-pol` (the reversed conversion with a deliberate dead-pol patch) `fixed-lag` (the committed fixed lag of the lag_spread bench) and `pol-toggle` (pol toggled by the host inside one whole-circuit conversion at tt).
 
