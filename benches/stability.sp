@@ -1,4 +1,11 @@
 * stability: loop gains of the integrator, ripple-loop OTA, summing-node common mode and transconductor CMFB
+.param vos_mv=16
+.csparam vdd_level={vdd}
+
+* With the readout's blocks in the same matrix, Sparse 1.3's pivoting moved the ripple OTA's
+* margin by 1.3 deg at ff_hot and -40 C and put a false crossing into its CMFB loop at tt and
+* 125 C. KLU gives every loop the figure that it has alone.
+.options klu
 .include ../build/stability/open_loops.inc
 .include ../spice/transconductor.sp
 
@@ -8,41 +15,71 @@ vhigh hi 0 {vdd}
 vlow lo 0 0
 xbias vdda 0 gm_ib int_ib rip_ib dac_ib bias
 
-* The trim DAC is not in this bench, so its bias output ends in a resistor at about
-* the level of the DAC's diode.
+* No loop below takes the integrator and trim DAC outputs of this bias, so they end in
+* resistors at about the level of their diodes.
+rint int_ib 0 50k
 rdac dac_ib 0 50k
 
-* Integrator, both loops opened at the gates. The transconductor output and CH1 load
-* the virtual grounds, held at the transconductor's CMFB level of 4/9 of vdda.
-xint vdda 0 int_vgp int_vgn int_gp int_gn int_outp int_outn lo hi int_ib int_cmfb int_cmg integrator_open
-rint_vgp int_vgp int_vcm 5meg
-rint_vgn int_vgn int_vcm 5meg
-cint_vgp int_vgp 0 1p
-cint_vgn int_vgn 0 1p
-vint_vcm int_vcm 0 {4*vdd/9}
+* Integrator among the readout's own blocks, wired as spice/readout.sp wires them, with
+* both of its loops opened at the gates. +16 mV reaches the pins through 10 kOhm a side,
+* CH1 and CH3 stay in one state, and the ripple loop runs, first in fast mode and then in
+* slow mode. The trim DAC sits at code 46, which cancels +16 mV at tt and 27 C (a SAR
+* search in this deck found 45 to 47 over the corners and temperatures, and the margins
+* moved by under 0.01 deg). Static levels drive every gate, as the host's do.
+vrd_pinp rd_pinp 0 {vdd / 8 + vos_mv * 0.5m}
+vrd_pinn rd_pinn 0 {vdd / 8 - vos_mv * 0.5m}
+rrd_inp rd_pinp rd_inp 10k
+rrd_inn rd_pinn rd_inn 10k
+vrd_fast rd_fast 0 {vdd}
+vrd_fastb rd_fastb 0 0
 
-* ripple-loop fast-mode load, Csense plus Cfast
-cint_outp int_outp 0 5.11p
-cint_outn int_outn 0 5.11p
+* The ripple loop is the opened copy with every opening closed again, so that its
+* summing nodes are ports for the servo.
+xrd_bias vdda 0 rd_ib_gm rd_ib_int rd_ib_rip rd_ib_dac bias
+xrd_gm vdda 0 rd_inp rd_inn rd_auxp rd_auxn hi lo rd_vgp rd_vgn rd_ib_gm transconductor
+xrd_dac vdda 0 lo hi hi hi lo hi hi rd_ripp rd_ripn rd_auxp rd_auxn rd_ib_dac trim_dac
+xrd_int vdda 0 rd_vgp rd_vgn rd_gp rd_gn rd_outp rd_outn lo hi rd_ib_int rd_cmfb rd_cmg integrator_open
+xrd_rip vdda 0 rd_outp rd_outn hi lo rd_fast rd_fastb lo hi rd_ripp rd_ripn rd_ib_rip
++ rd_sp rd_sn rd_rip_cmfb rd_rip_cmfb rd_sp rd_sn rd_sref ripple_loop_open
+xrd_cmp vdda 0 rd_outp rd_outn lo rd_comp rd_compb comparator
 
-* integrator DC path from the outputs to the virtual grounds, differential only
-bint_fp int_sfp 0 v=v(int_vcm)-0.5*(v(int_outp)-v(int_outn))
-bint_fn int_sfn 0 v=v(int_vcm)+0.5*(v(int_outp)-v(int_outn))
-lint_fp int_sfp int_vgp 1e9
-lint_fn int_sfn int_vgn 1e9
+* wire loads of the top level
+crd_vgp rd_vgp 0 30f
+crd_vgn rd_vgn 0 30f
+crd_outp rd_outp 0 40f
+crd_outn rd_outn 0 40f
+crd_auxp rd_auxp 0 20f
+crd_auxn rd_auxn 0 20f
+crd_ripp rd_ripp 0 20f
+crd_ripn rd_ripn 0 20f
+crd_comp rd_comp 0 10f
 
-* integrator differential loop
-lint_bp int_vgp int_gp 1e9
-lint_bn int_vgn int_gn 1e9
-cint_bp int_gp int_acp 1
-cint_bn int_gn int_acn 1
-vint_acp int_acp 0 dc 0 ac 0.5
-vint_acn int_acn 0 dc 0 ac -0.5
+* The modulator's feedback, absent here, keeps both integrators in range. Two differential
+* servos with a 1e6 s time constant hold their outputs instead and take no part at 1 Hz
+* and above.
+erd_sense rd_sdiff 0 rd_outp rd_outn 1
+rrd_servo rd_sdiff rd_servo 1meg
+crd_servo rd_servo 0 1
+grd_servop rd_vgp 0 rd_servo 0 1m
+grd_servon 0 rd_vgn rd_servo 0 1m
+erd_rsense rd_rdiff 0 rd_ripp rd_ripn 1
+rrd_rservo rd_rdiff rd_rservo 1meg
+crd_rservo rd_rservo 0 1
+erd_rsp rd_rsp rd_sref rd_rservo 0 -0.5
+erd_rsn rd_rsn rd_sref rd_rservo 0 0.5
+rrd_rsp rd_rsp rd_sp 100meg
+rrd_rsn rd_rsn rd_sn 100meg
 
-* integrator common-mode loop
-lint_bc int_cmfb int_cmg 1e9
-cint_bc int_cmg int_acc 1
-vint_acc int_acc 0 dc 0 ac 0
+* integrator loops opened at the gates, differential and common mode
+lrd_bp rd_vgp rd_gp 1e9
+lrd_bn rd_vgn rd_gn 1e9
+crd_bp rd_gp rd_acp 1
+crd_bn rd_gn rd_acn 1
+vrd_acp rd_acp 0 dc 0 ac 0.5
+vrd_acn rd_acn 0 dc 0 ac -0.5
+lrd_bc rd_cmfb rd_cmg 1e9
+crd_bc rd_cmg rd_acc 1
+vrd_acc rd_acc 0 dc 0 ac 0
 
 * Ripple loop in fast mode with CH3 straight, both loops opened at the gates. The
 * integrator outputs are held at mid-rail.
@@ -62,8 +99,8 @@ lrip_bp rip_sp rip_gp 1e6
 lrip_bn rip_sn rip_gn 1e6
 crip_bp rip_gp rip_acp 1m
 crip_bn rip_gn rip_acn 1m
-vrip_acp rip_acp 0 dc 0 ac 0
-vrip_acn rip_acn 0 dc 0 ac 0
+vrip_acp rip_acp 0 dc 0 ac 0.5
+vrip_acn rip_acn 0 dc 0 ac -0.5
 
 * ripple-loop common-mode loop
 lrip_bc rip_cmfb rip_cmg 1e6
@@ -108,61 +145,82 @@ vgm_sensen gm_vgn gm_vcm 0
 cgm_break gm_vcm gm_drive 1
 vgm_drive gm_drive 0 dc 0 ac 0
 
-.nodeset v(int_outp)={vdd/2} v(int_outn)={vdd/2}
 
 .control
 set num_threads=1
-save int_vgp int_vgn int_gp int_gn int_cmfb int_cmg
+save rd_vgp rd_vgn rd_gp rd_gn rd_cmfb rd_cmg
 save rip_sp rip_sn rip_gp rip_gn rip_cmfb rip_cmg
 save sum_sp sum_sn sum_acc
 save gm_vcm vgm_sensep#branch vgm_sensen#branch
 
-* integrator differential
+* Each sweep reads loops that share no node but the supplies, so it excites them together.
+
+* fast mode: integrator and ripple OTA
 ac dec 40 1 1g
-let loop = -(v(int_vgp)-v(int_vgn))/(v(int_gp)-v(int_gn))
+let loop = -(v(rd_vgp)-v(rd_vgn))/(v(rd_gp)-v(rd_gn))
 let phase = 180/pi*cph(loop)
 meas ac integrator_ugf_hz when vdb(loop)=0 fall=1
 meas ac integrator_phase_deg find phase at=integrator_ugf_hz
 let margin = 180+integrator_phase_deg
 echo "integrator_pm_deg = $&margin"
 
-* integrator common mode
-alter vint_acp ac=0
-alter vint_acn ac=0
-alter vint_acc ac=1
+let loop = -(v(rip_sp)-v(rip_sn))/(v(rip_gp)-v(rip_gn))
+let phase = 180/pi*ph(loop)
+meas ac ripple_ota_ugf_hz when vdb(loop)=0 fall=1 from=10
+meas ac ripple_ota_phase_deg find phase at=ripple_ota_ugf_hz
+let margin = 180+ripple_ota_phase_deg
+echo "ripple_ota_pm_deg = $&margin"
+
+* fast mode: integrator common mode, and transconductor common mode against 2 x 29 pF
+alter vrd_acp ac=0
+alter vrd_acn ac=0
+alter vrip_acp ac=0
+alter vrip_acn ac=0
+alter vrd_acc ac=1
+alter vgm_drive ac=1
 ac dec 40 1 1g
-let loop = -v(int_cmfb)/v(int_cmg)
+let loop = -v(rd_cmfb)/v(rd_cmg)
 let phase = 180/pi*cph(loop)
 meas ac integrator_cm_ugf_hz when vdb(loop)=0 fall=1
 meas ac integrator_cm_phase_deg find phase at=integrator_cm_ugf_hz
 let margin = 180+integrator_cm_phase_deg
 echo "integrator_cm_pm_deg = $&margin"
 
-* ripple OTA differential
-alter vint_acc ac=0
-alter vrip_acp ac=0.5
-alter vrip_acn ac=-0.5
-ac dec 40 10 1g
-let loop = -(v(rip_sp)-v(rip_sn))/(v(rip_gp)-v(rip_gn))
-let phase = 180/pi*ph(loop)
-meas ac ripple_ota_ugf_hz when vdb(loop)=0 fall=1
-meas ac ripple_ota_phase_deg find phase at=ripple_ota_ugf_hz
-let margin = 180+ripple_ota_phase_deg
-echo "ripple_ota_pm_deg = $&margin"
+let admittance = -(i(vgm_sensep)+i(vgm_sensen))/v(gm_vcm)
+let loop = admittance/(j(2*pi*frequency)*2*29e-12)
+let phase = 180/pi*cph(loop)
+let gain = mag(loop)
+meas ac transconductor_cm_ugf_hz when gain=1 fall=1 from=1k
+meas ac transconductor_cm_phase_deg find phase at=transconductor_cm_ugf_hz
+let margin = 180+transconductor_cm_phase_deg
+echo "transconductor_cm_pm_deg = $&margin"
 
-* ripple OTA common mode
-alter vrip_acp ac=0
-alter vrip_acn ac=0
+* slow mode: integrator, and ripple OTA common mode
+alter vrd_acc ac=0
+alter vgm_drive ac=0
+alter vrd_acp ac=0.5
+alter vrd_acn ac=-0.5
 alter vrip_acc ac=1
-ac dec 40 10 1g
+alter vrd_fast dc=0
+alter vrd_fastb dc=$&vdd_level
+ac dec 40 1 1g
+let loop = -(v(rd_vgp)-v(rd_vgn))/(v(rd_gp)-v(rd_gn))
+let phase = 180/pi*cph(loop)
+meas ac integrator_slow_ugf_hz when vdb(loop)=0 fall=1
+meas ac integrator_slow_phase_deg find phase at=integrator_slow_ugf_hz
+let margin = 180+integrator_slow_phase_deg
+echo "integrator_slow_pm_deg = $&margin"
+
 let loop = -v(rip_cmfb)/v(rip_cmg)
 let phase = 180/pi*ph(loop)
-meas ac ripple_ota_cm_ugf_hz when vdb(loop)=0 fall=1
+meas ac ripple_ota_cm_ugf_hz when vdb(loop)=0 fall=1 from=10
 meas ac ripple_ota_cm_phase_deg find phase at=ripple_ota_cm_ugf_hz
 let margin = 180+ripple_ota_cm_phase_deg
 echo "ripple_ota_cm_pm_deg = $&margin"
 
 * summing-node common mode
+alter vrd_acp ac=0
+alter vrd_acn ac=0
 alter vrip_acc ac=0
 alter vsum_acc ac=1
 ac dec 20 1u 10meg
@@ -173,18 +231,5 @@ meas ac ripple_sum_cm_ugf_hz when gain=1 fall=1
 meas ac ripple_sum_cm_phase_deg find phase at=ripple_sum_cm_ugf_hz
 let margin = 180+ripple_sum_cm_phase_deg
 echo "ripple_sum_cm_pm_deg = $&margin"
-
-* transconductor common mode against 2 x 29 pF
-alter vsum_acc ac=0
-alter vgm_drive ac=1
-ac dec 40 1k 1g
-let admittance = -(i(vgm_sensep)+i(vgm_sensen))/v(gm_vcm)
-let loop = admittance/(j(2*pi*frequency)*2*29e-12)
-let phase = 180/pi*cph(loop)
-let gain = mag(loop)
-meas ac transconductor_cm_ugf_hz when gain=1 fall=1
-meas ac transconductor_cm_phase_deg find phase at=transconductor_cm_ugf_hz
-let margin = 180+transconductor_cm_phase_deg
-echo "transconductor_cm_pm_deg = $&margin"
 .endc
 .end
