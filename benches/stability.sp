@@ -8,6 +8,7 @@
 .options klu
 .include ../build/stability/open_loops.inc
 .include ../spice/transconductor.sp
+.include integrator_load.inc
 
 * supply, bias and static controls
 vdd vdda 0 {vdd}
@@ -23,9 +24,9 @@ rdac dac_ib 0 50k
 * Integrator among the readout's own blocks, wired as spice/readout.sp wires them, with
 * both of its loops opened at the gates. +16 mV reaches the pins through 10 kOhm a side,
 * CH1 and CH3 stay in one state, and the ripple loop runs, first in fast mode and then in
-* slow mode. The trim DAC sits at code 46, which cancels +16 mV at tt and 27 C (a SAR
-* search in this deck found 45 to 47 over the corners and temperatures, and the margins
-* moved by under 0.01 deg). Static levels drive every gate, as the host's do.
+* slow mode. The trim DAC sits at code 46, which cancels +16 mV at tt and 27 C, where a SAR
+* search finds 45 to 47 over the corners and temperatures. Static levels hold every switch
+* gate and code input.
 vrd_pinp rd_pinp 0 {vdd / 8 + vos_mv * 0.5m}
 vrd_pinn rd_pinn 0 {vdd / 8 - vos_mv * 0.5m}
 rrd_inp rd_pinp rd_inp 10k
@@ -33,42 +34,25 @@ rrd_inn rd_pinn rd_inn 10k
 vrd_fast rd_fast 0 {vdd}
 vrd_fastb rd_fastb 0 0
 
-* The ripple loop is the opened copy with every opening closed again, so that its
-* summing nodes are ports for the servo.
 xrd_bias vdda 0 rd_ib_gm rd_ib_int rd_ib_rip rd_ib_dac bias
 xrd_gm vdda 0 rd_inp rd_inn rd_auxp rd_auxn hi lo rd_vgp rd_vgn rd_ib_gm transconductor
 xrd_dac vdda 0 lo hi hi hi lo hi hi rd_ripp rd_ripn rd_auxp rd_auxn rd_ib_dac trim_dac
 xrd_int vdda 0 rd_vgp rd_vgn rd_gp rd_gn rd_outp rd_outn lo hi rd_ib_int rd_cmfb rd_cmg integrator_open
-xrd_rip vdda 0 rd_outp rd_outn hi lo rd_fast rd_fastb lo hi rd_ripp rd_ripn rd_ib_rip
-+ rd_sp rd_sn rd_rip_cmfb rd_rip_cmfb rd_sp rd_sn rd_sref ripple_loop_open
-xrd_cmp vdda 0 rd_outp rd_outn lo rd_comp rd_compb comparator
+xrd_load vdda 0 rd_outp rd_outn rd_fast rd_fastb rd_ripp rd_ripn rd_ib_rip hi lo integrator_load
 
-* wire loads of the top level
+* wire loads of the top level at the virtual grounds and the aux inputs
 crd_vgp rd_vgp 0 30f
 crd_vgn rd_vgn 0 30f
-crd_outp rd_outp 0 40f
-crd_outn rd_outn 0 40f
 crd_auxp rd_auxp 0 20f
 crd_auxn rd_auxn 0 20f
-crd_ripp rd_ripp 0 20f
-crd_ripn rd_ripn 0 20f
-crd_comp rd_comp 0 10f
 
-* The modulator's feedback, absent here, keeps both integrators in range. Two differential
-* servos with a 1e6 s time constant hold their outputs instead and take no part at 1 Hz
-* and above.
+* The modulator's feedback, absent here, keeps the integrator in range, so a differential
+* servo with a 1e6 s time constant holds its output instead. It takes no part at 1 Hz and above.
 erd_sense rd_sdiff 0 rd_outp rd_outn 1
 rrd_servo rd_sdiff rd_servo 1meg
 crd_servo rd_servo 0 1
 grd_servop rd_vgp 0 rd_servo 0 1m
 grd_servon 0 rd_vgn rd_servo 0 1m
-erd_rsense rd_rdiff 0 rd_ripp rd_ripn 1
-rrd_rservo rd_rdiff rd_rservo 1meg
-crd_rservo rd_rservo 0 1
-erd_rsp rd_rsp rd_sref rd_rservo 0 -0.5
-erd_rsn rd_rsn rd_sref rd_rservo 0 0.5
-rrd_rsp rd_rsp rd_sp 100meg
-rrd_rsn rd_rsn rd_sn 100meg
 
 * integrator loops opened at the gates, differential and common mode
 lrd_bp rd_vgp rd_gp 1e9

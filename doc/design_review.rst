@@ -209,3 +209,9 @@ The first landing was reviewed by reading its netlists, benches and CI waveforms
      - loses margin
      - No re-trim in operation: the trim follows temperature instead (B4)
      - ``make retrim-temperature``
+   * - D1
+     - Integrator margin rests on a load the readout never presents
+     - fast mode, ss_cold, 125 C: 31.4 deg
+     - blocks stability
+     - Nulling resistor from 4.9 to 2.7 kOhm
+     - ``integrator_stability`` and ``integrator_slow_stability`` rows, loop opened among the readout's blocks

@@ -21,8 +21,8 @@ xn7 outp ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=10 m=10 as=2.32 
 xn8 outn ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=10 m=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matched to xn7
 
 * Miller compensation
-xrzp xa zp vssa sky130_fd_pr__res_high_po w=1 l=14 $ nulling resistor, zero near the second pole
-xrzn xb zn vssa sky130_fd_pr__res_high_po w=1 l=14 $ nulling resistor
+xrzp xa zp vssa sky130_fd_pr__res_high_po w=1 l=7 $ 2.7 kOhm, about 2.5/gm2, puts the zero near 50 MHz above the crossover with or without Cfast
+xrzn xb zn vssa sky130_fd_pr__res_high_po w=1 l=7 $ matched to xrzp
 xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ sets the unity-gain frequency with gm of the pair
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ matched to xccp
 

@@ -13,14 +13,13 @@ xi vdda 0 vgp vgn outp outn 0 vdda ib integrator
 
 * Both virtual grounds at one swept level, with a differential DC path from the outputs
 * that closes the integrator loop the way the modulator does, so the OTA finds its own
-* operating point and the output common mode stays with the CMFB.
+* operating point and the output common mode stays with the CMFB. The readout loads the
+* outputs with capacitors and gates only, which a DC sweep does not see.
 vcm vcm 0 0.8
 bfp sfp 0 v = v(vcm) - 0.5 * (v(outp) - v(outn))
 bfn sfn 0 v = v(vcm) + 0.5 * (v(outp) - v(outn))
 rfp sfp vgp 1k
 rfn sfn vgn 1k
-clp outp 0 5.11p
-cln outn 0 5.11p
 
 .control
 save v(outp) v(outn) @m.xi.xnt.msky130_fd_pr__nfet_01v8[id] @m.xi.xn1.msky130_fd_pr__nfet_01v8[vds] @m.xi.xn1.msky130_fd_pr__nfet_01v8[vdsat]

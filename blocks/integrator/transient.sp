@@ -2,13 +2,25 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/integrator.sp
+.include ../../spice/bias.sp
+.include ../../spice/comparator.sp
+.include ../../build/stability/open_loops.inc
+.include ../../benches/integrator_load.inc
 .param vdd=1.8
 .temp 27
 .option num_threads=1
 
 vdd vdda 0 {vdd}
-ib vdda ib 10u
 xi vdda 0 vgp vgn outp outn rst rstb ib integrator
+
+* The bias and the readout's load, its ripple loop in fast mode, have a supply of their own,
+* so that i(vdd) is the integrator's current.
+vdd_rest vdd_rest 0 {vdd}
+vlo lo 0 0
+xbias vdd_rest 0 ib_gm ib ib_rip ib_dac bias
+rgm ib_gm 0 50k
+rdac ib_dac 0 50k
+xload vdd_rest 0 outp outn vdd_rest lo ripp ripn ib_rip vdd_rest lo integrator_load
 
 * transconductor output at the virtual grounds
 rop vgp vcmi 5meg
@@ -16,8 +28,6 @@ ron vgn vcmi 5meg
 cvp vgp 0 1p
 cvn vgn 0 1p
 vcmi vcmi 0 0.8
-clp outp 0 5.11p
-cln outn 0 5.11p
 
 * reset from kit cells, 1 ns edges
 vrs rsin 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 40u 0 40.001u {vdd} 42.08u {vdd} 42.081u 0 75u 0 75.001u {vdd} 77.08u {vdd} 77.081u 0)

@@ -2,6 +2,7 @@
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@OPEN_LOOPS@"
+.include "@ROOT@/benches/integrator_load.inc"
 .csparam vdd_level={vdd}
 
 * The offsets come from DC solutions of high-gain loops, which the default tolerances
@@ -17,15 +18,19 @@ rgm gm_ib 0 50k
 
 * Integrator with both loops opened at the gates, as the stability bench opens it. The
 * transconductor output and CH1 load the virtual grounds, held at the transconductor's
-* CMFB level of 4/9 of vdda, and the outputs carry the fast-mode load.
+* CMFB level of 4/9 of vdda, and the outputs carry the readout's ripple loop in fast mode
+* and its comparator, on a bias of their own. Nothing takes that ripple loop's output.
 xint vdda 0 int_vgp int_vgn int_gp int_gn int_outp int_outn lo hi int_ib int_cmfb int_cmg integrator_open
 rint_vgp int_vgp int_vcm 5meg
 rint_vgn int_vgn int_vcm 5meg
 cint_vgp int_vgp 0 1p
 cint_vgn int_vgn 0 1p
 vint_vcm int_vcm 0 {4 * vdd / 9}
-cint_outp int_outp 0 5.11p
-cint_outn int_outn 0 5.11p
+xbias_load vdda 0 load_gm_ib load_int_ib load_ib load_dac_ib bias
+rload_gm load_gm_ib 0 50k
+rload_int load_int_ib 0 50k
+rload_dac load_dac_ib 0 50k
+xload vdda 0 int_outp int_outn hi lo load_ripp load_ripn load_ib hi lo integrator_load
 
 * differential DC path from the outputs to the gates, unity feedback
 bint_fp int_sfp 0 v=v(int_vcm)-0.5*(v(int_outp)-v(int_outn))

@@ -2,6 +2,7 @@
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@PROBES@"
+.include "@ROOT@/benches/integrator_load.inc"
 
 * The input voltages read here fall to a few microvolts in the linear range.
 .option reltol=1e-5 vntol=1e-9
@@ -19,8 +20,8 @@ xbrst rst_src 0 0 vdda vdda rst sky130_fd_sc_hd__buf_2
 xbrstb rst_src 0 0 vdda vdda rstb sky130_fd_sc_hd__inv_2
 
 * Integrator with the transconductor's output resistance and CMFB level at its virtual
-* grounds and the fast-mode load at its outputs. 0.25 uA a side through 4 MOhm drives the
-* output a little below zero, then up through zero to its limit and, from 150 us, down
+* grounds, and at its outputs the readout's ripple loop in fast mode and its comparator,
+* on a bias of their own. 0.25 uA a side through 4 MOhm drives the output a little below zero, then up through zero to its limit and, from 150 us, down
 * through zero to the other. A faster ramp loses gain to the OTA's own bandwidth.
 vint_vcm int_vcm 0 {4 * vdd / 9}
 vint_drive int_drive 0 PWL(0 0 1u 0 1.001u -1 15u -1 15.001u 1 150u 1 150.001u -1)
@@ -33,8 +34,11 @@ rint_cn int_vgn int_vcm 5meg
 cint_vgp int_vgp 0 1p
 cint_vgn int_vgn 0 1p
 xint vdda 0 int_vgp int_vgn int_outp int_outn rst rstb int_ib integrator
-cint_outp int_outp 0 5.11p
-cint_outn int_outn 0 5.11p
+xbias_load vdda 0 load_gm_ib load_int_ib load_ib load_dac_ib bias
+rload_gm load_gm_ib 0 50k
+rload_int load_int_ib 0 50k
+rload_dac load_dac_ib 0 50k
+xload vdda 0 int_outp int_outn hi lo load_ripp load_ripn load_ib hi lo integrator_load
 
 * Ripple loop in slow mode with CH3 straight and the trim DAC at the code that cancels
 * +16 mV on its outputs. 0.25 uA a side into its summing nodes ramps it the same way,
