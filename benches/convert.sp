@@ -1,5 +1,6 @@
 * convert: whole readout, 16 mV of filter offset, filter signal on, 137 drive periods
 .param vos_mv=16 amp_uv=500 rrl_level=1 pol_level=0 refs_level=1 step_mv=0 step_at=1
 .include readout_bench.inc
+.options bypass=0 reltol=2e-3
 .include convert_run.inc
 .end

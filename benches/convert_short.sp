@@ -2,6 +2,7 @@
 * The first look of make sim: reset, trim, fast-mode settling and the bitstream.
 .param vos_mv=16 amp_uv=500 rrl_level=1 pol_level=0 refs_level=1 step_mv=0 step_at=1
 .include readout_bench.inc
+.options bypass=0 reltol=2e-3
 
 .control
 set num_threads=1

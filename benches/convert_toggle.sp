@@ -1,6 +1,7 @@
 * convert_toggle: whole readout converting at 16 mV, pol toggled by the host after 160 drive periods
 .param vos_mv=16 amp_uv=500 rrl_level=1 pol_level=0 refs_level=1 step_mv=0 step_at=1
 .include readout_bench.inc
+.options bypass=0 reltol=2e-3
 
 * The host toggles pol 0.3 of a period after the drive edge of period 160, away from the
 * rising edge of drive_in where the readout registers it. It counts periods 96 to 159 with

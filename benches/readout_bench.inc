@@ -7,13 +7,13 @@
 .param f_drive=30e3 t_drive={1 / f_drive} t_clk={t_drive / 16}
 .param first_edge=10u reset_release=4u edge=1n
 
-* solver settings of every whole-readout deck (doc/solver_floor.rst)
-* Device bypass reuses a device's last evaluation while its terminals move less than the
-* tolerances, which leaves an irregular error of several nA at the integrator's virtual
-* ground, millivolts of false ripple on 28 pF. With bypass off, reltol=2e-3 gives the
-* half-period slopes of reltol=3e-4 within 0.02 nA. At reltol=5e-3 a step across the SAR's
-* reset flipped the comparator's latched decision in one trim of the mismatch run.
-.options bypass=0 reltol=2e-3
+* Each deck that includes this bench sets its own solver options, which make solver-floor
+* compares with tighter ones. Device bypass reuses a device's last evaluation while its
+* terminals move less than the tolerances, which leaves an irregular error of several nA at
+* the integrator's virtual ground, millivolts of false ripple on 28 pF, so it is off. With
+* bypass off, reltol=2e-3 gives the half-period slopes of reltol=3e-4 within 0.02 nA. The
+* trim deck runs at reltol=1e-3, because a long step across the SAR's reset flipped the
+* comparator's latched decision in one trim of the mismatch run at 5e-3, and in another at 2e-3.
 
 * supplies through their package resistance
 Vsupply vsup 0 {vdd}

@@ -6,6 +6,7 @@
 .param vos_mv={vos_trim_mv} amp_uv=0 rrl_level=1 pol_level=0 refs_level=1
 .param step_mv={16 - vos_trim_mv} step_at={10u + 3.5 / 30e3}
 .include readout_bench.inc
+.options bypass=0 reltol=2e-3
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * ripple_short: the ripple bench's readout for 24 drive periods, for the solver-floor study
 .param vos_mv=16 amp_uv=0 rrl_level=1 pol_level=0 refs_level=1 step_mv=0 step_at=1
 .include readout_bench.inc
+.options bypass=0 reltol=2e-3
 
 .control
 set num_threads=1

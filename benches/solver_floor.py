@@ -26,6 +26,7 @@ import readout_measure as rm  # noqa: E402
 
 CONFIG = "signoff/rosephase.toml"
 KEPT = "bypass=0 reltol=2e-3"
+TRIM_KEPT = "bypass=0 reltol=1e-3"
 OPTIONS = re.compile(r"^\.options bypass=\S+ reltol=\S+\s*$", re.MULTILINE)
 TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)\s*$", re.MULTILINE)
 
@@ -40,8 +41,10 @@ RIPPLE_SETTINGS = [
     ("kept_gear", KEPT + " method=gear", None),
 ]
 # The template run itself has the kept setting in the trim and convert parts.
-TRIM_SETTINGS = [("reltol_1e-3", "bypass=0 reltol=1e-3", None), ("reltol_3e-4_100n", "bypass=0 reltol=3e-4", "100n"),
+TRIM_SETTINGS = [("reltol_3e-4_100n", "bypass=0 reltol=3e-4", "100n"), ("reltol_2e-3", "bypass=0 reltol=2e-3", None),
                  ("reltol_5e-3", "bypass=0 reltol=5e-3", None)]
+# mismatch samples whose trim the comparator's latch decided at a looser setting
+TRIM_SAMPLES = ["tt_vos_mv_0_sample_6", "tt_vos_mv_0_sample_18"]
 CONVERT_SETTINGS = [("reltol_1e-3", "bypass=0 reltol=1e-3", None), ("reltol_3e-4", "bypass=0 reltol=3e-4", None)]
 
 FIRST_EDGE_S = 10e-6
@@ -222,7 +225,7 @@ def trim_part(work, jobs, lines):
     source = template("trim", "tt", os.path.join(work, "trim_template"), ["--samples", "0", "--at", "vos_mv=16"])
     cpu, folders = run_all(source, os.path.join(work, "trim"), TRIM_SETTINGS, jobs)
     lines.append("trim at tt, +16 mV (cpu of the kept run not measured, since signoff ran it)")
-    for name, options, seconds, folder in [("kept", KEPT, float("nan"), source)] + [
+    for name, options, seconds, folder in [("kept", TRIM_KEPT, float("nan"), source)] + [
             (name, options, seconds, folder) for (name, options, _), seconds, folder in zip(TRIM_SETTINGS, cpu, folders)]:
         figures = post(folder, "trim", 1.8, 27)
         lines.append(f"{name:18s} {options:34s} cpu_s {seconds:7.1f} offset_mv {figures['offset_mv']:8.4f} "
@@ -231,13 +234,22 @@ def trim_part(work, jobs, lines):
 
 
 def trim_sample_part(work, jobs, lines):
-    """The mismatch sample whose trim the comparator's latch decided at reltol=5e-3."""
-    sample = "tt_vos_mv_0_sample_18"
-    source = template("trim", "tt", os.path.join(work, "trim_sample_template"),
-                      ["--samples", "20", "--at", "vos_mv=0", "-j", str(jobs)], pick=sample)
-    cpu, folders = run_all(source, os.path.join(work, "trim_sample"), TRIM_SETTINGS, jobs)
+    """The mismatch samples whose trim the comparator's latch decided at a looser setting."""
+    template_out = os.path.join(work, "trim_sample_template")
+    source = template("trim", "tt", template_out, ["--samples", "20", "--at", "vos_mv=0", "-j", str(jobs)],
+                      pick=TRIM_SAMPLES[0])
+    for sample in TRIM_SAMPLES:
+        trim_sample(os.path.join(os.path.dirname(source), sample), os.path.join(work, "trim_" + sample), jobs,
+                    lines)
+
+
+def trim_sample(source, root, jobs, lines):
+    sample = os.path.basename(source)
+    if not os.path.isdir(source):
+        raise FloorError(f"no run folder {source}")
+    cpu, folders = run_all(source, root, TRIM_SETTINGS, jobs)
     lines.append(f"trim at tt, 0 mV, {sample} (cpu of the kept run not measured, since signoff ran it)")
-    for name, options, seconds, folder in [("kept", KEPT, float("nan"), source)] + [
+    for name, options, seconds, folder in [("kept", TRIM_KEPT, float("nan"), source)] + [
             (name, options, seconds, folder) for (name, options, _), seconds, folder in zip(TRIM_SETTINGS, cpu, folders)]:
         with open(os.path.join(folder, "run.log")) as handle:
             code = re.search(r"^trim_code = (\S+)", handle.read(), re.MULTILINE)

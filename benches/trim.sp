@@ -5,6 +5,7 @@
 .param step_at={10u + 3 / 30e3 + 3u}
 .csparam vdd_level={vdd}
 .include readout_bench.inc
+.options bypass=0 reltol=1e-3
 
 .control
 set num_threads=1

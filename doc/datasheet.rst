@@ -228,7 +228,7 @@ Every figure below is from the CI run of commit 6970c9a (``.ci/run`` on a clean 
      - 42 / 77 / 48
      -
      - drive_delay less chopper_delay: -1 / 24 / -15
-   * - Worst phase margin of the six loops (deg)
+   * - Worst phase margin of the seven loops (deg)
      - at least 45
      - 54.5 / 59.0 / 50.1
      -
@@ -364,7 +364,7 @@ The parameters of the CI run's model benches, with the transconductor core extra
      - 2.992e+07
      - 2.378e+07
      - 3.506e+07
-     - integrator OTA unity-gain frequency with the fast-mode load
+     - integrator OTA unity-gain frequency with the readout's ripple loop in fast mode on its outputs
    * - c_int
      - F
      - 2.8e-11

@@ -82,7 +82,7 @@ Slow reset at ss
   At ss_cold, 0.8 V common mode leaves the NMOS reset switches little overdrive and the PMOS none. The output and virtual-ground shorts are 24 um wide, and the residue after one clock fell from 26 mV to 16 uV.
 
 Margin of 31 deg with the switched fast-mode load
-  The stability bench first hung 5.11 pF from each integrator output to ground for Csense and Cfast and read 50 to 59 deg. In the readout Cfast reaches each output through the minimum fast-mode switch and a minimum CH3 switch, so above about 10 MHz the outputs see a few kOhm instead. The nulling resistor (4.9 kOhm, about 4.6/gm2) had put the Miller zero near 21 MHz against the pole of the capacitive load. Without that pole the zero flattened the loop gain, and the crossover rose from 30 to 40 MHz to between 90 and 141 MHz. With the loop opened among the readout's own blocks, fast mode gave 31.4 to 52.6 deg over the corners and temperatures, and slow mode 45.5 deg at ss_cold and 125 C. The nulling resistor is now 2.7 kOhm (w=1 l=7), which puts the zero near 50 MHz, above the crossover. The stability bench gives 87.0 to 98.8 deg in fast mode and 80.9 to 99.0 deg in slow mode, with crossovers of 23 to 49 and 18 to 34 MHz (``signoff sim signoff/rosephase.toml stability``, extracted core). In copies of that deck the same resistor gave 44.1 to 57.4 deg with 5.11 pF to ground in place of Cfast, and 87.0 to 99.2 deg with no Cfast at all.
+  The stability bench first hung 5.11 pF from each integrator output to ground for Csense and Cfast and read 50 to 59 deg. In the readout Cfast reaches each output through the minimum fast-mode switch and a minimum CH3 switch, so above about 10 MHz the outputs see a few kOhm instead. The nulling resistor (4.9 kOhm, about 4.6/gm2) had put the Miller zero near 21 MHz against the pole of the capacitive load. Without that pole the zero flattened the loop gain, and the crossover rose from 30 to 40 MHz to between 90 and 141 MHz. With the loop opened among the readout's own blocks, fast mode gave 31.4 to 52.6 deg over the corners and temperatures, and slow mode 45.5 deg at ss_cold and 125 C. The nulling resistor is now 2.7 kOhm (w=1 l=7), which puts the zero near 50 MHz, above the crossover. The stability bench gives 87.0 to 98.8 deg in fast mode and 80.9 to 99.0 deg in slow mode, with crossovers of 23 to 49 and 18 to 34 MHz (``signoff sim signoff/rosephase.toml stability``, extracted core). In copies of an earlier version of that deck, with kit buffers on its static controls, the same resistor gave 44.1 to 57.4 deg with 5.11 pF to ground in place of Cfast, and 87.0 to 99.2 deg with no Cfast at all.
 
 Ripple loop
 -----------
@@ -250,7 +250,10 @@ A digital host clock broke the co-simulation
   Driving the sequencer's clock as an XSPICE digital node from a NAND gate ring placed one time point an edge, but ngspice then rejected analog steps that ended on clock events the sequencer had already taken. Icarus cannot go back, and the shim printed 159 time reversals in one conversion at ff_hot. The conversion read a ones fraction of 0.907 where the same deck with an analog clock read 0.811, a count error of 6.2. With the clock on an analog node through the input bridge there are no reversals, since the bridge posts an edge only at an accepted time point.
 
 A loose tolerance flipped a latched decision
-  At ``reltol=5e-3`` the short ripple and conversion runs matched the tightest settings, but one trim of the mismatch run (tt, 0 mV, sample 18) ended on code 48 where ``reltol=2e-3``, ``1e-3`` and ``3e-4`` all give 32. The sequencer raises the comparator's strobe and the integrator's reset on the same clock edge. The comparator latched the right decision, and 30 ns later, in one long step across the reset pulling its inputs together, the solver's next solution had the SR latch in its other state. The whole-readout decks keep ``reltol=2e-3``, and ``make solver-floor`` reruns that sample at each setting.
+  At ``reltol=5e-3`` the short ripple and conversion runs matched the tightest settings, but one trim of the mismatch run (tt, 0 mV, sample 18) ended on code 48 where ``reltol=2e-3``, ``1e-3`` and ``3e-4`` all give 32. The sequencer raises the comparator's strobe and the integrator's reset on the same clock edge. The comparator latched the right decision, and 30 ns later, in one long step across the reset pulling its inputs together, the solver's next solution had the SR latch in its other state. The whole-readout decks went to ``reltol=2e-3``, and the trim deck later to ``1e-3`` (below).
 
 Sparse pivoting moved the small loops of the stability bench
   With the readout's blocks added to the stability bench, the ripple OTA's margin moved from 107.4 to 108.7 deg at ff_hot and -40 C, and its CMFB loop read a false crossing at 5.5 MHz and 191.5 deg at tt and 125 C, although neither loop shares a node with those blocks. The default Sparse 1.3 solver pivots the whole matrix at once. With ``.options klu`` every one of those loops reads what it read alone, at every corner and temperature, so the stability bench uses KLU. The bench also excites loops that share no node together, one sweep for each pair, and holds every static gate with a level instead of a kit buffer, because the buffers doubled the time of each operating point.
+
+A latched decision flipped again at reltol=2e-3
+  With the new nulling resistor, the trim of mismatch sample 6 (tt, 0 mV) ended on code 15 at ``reltol=2e-3``, where ``1e-3`` gives 30, as the previous integrator does at both settings. As with sample 18 at 5e-3, the comparator latched the right decision, and while its strobe was still high and the reset pulled the integrator outputs together, the SR latch came out in its other state about 360 ns later. The trim deck now runs at ``reltol=1e-3``, which took 64 CPU s on that sample against 81 s at 2e-3, and ``make solver-floor`` reruns both samples at each setting.

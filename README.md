@@ -113,7 +113,7 @@ One bench at one corner while designing: `signoff sim signoff/rosephase.toml BEN
 | convert_reversed | as convert with pol high from reset, at ff_hot where mu is 0.79; the host's count is of bitstream xor pol | count_error |
 | lag, lag_spread, psrr, noise | bias, transconductor with CH1 static, trim DAC at the code a SAR search in the deck finds for +16 mV, integrator held by a slow differential servo; lag from the pins, lag_spread from the filter EMF less the fixed lag of tt at 27 C, psrr from 0.5 Hz to 500 kHz, noise from `.noise` without the filter's own 2 x 10 kOhm | lag_deg, lag_spread_mdeg, psrr_db, noise_nv_rthz |
 | chopper_skew | phase_logic alone with the CH1 and CH3 gates and wire on chp and chn; drive_out against each chopper edge, both edges, pol low and high | chopper_skew_ps, chopper_cross_ps |
-| stability | loop gain of the integrator, its CMFB, the ripple OTA, its CMFB, the ripple loop's summing-node common-mode loop and the transconductor CMFB | six phase margins |
+| stability | loop gains of the integrator and its CMFB, opened at their gates among the readout's own blocks with the ripple loop in fast mode (the integrator in slow mode as well), of the ripple OTA, its CMFB and its summing-node common-mode loop, and of the transconductor CMFB | seven phase margins |
 | startup | bias from a 10 us supply ramp | start_us |
 | model (command) | every block characterised at the corner by `model/characterise.py` (seven short decks on the netlist that signoff gives it), then the model's 1 s conversion in two opposite-polarity halves, 32 periods dropped after the toggle, noise off, then four seeded conversions with noise on | phase_error_mdeg, phase_noise_mdeg_rms, resolution_mk, ripple_conversion_mv, and every parameter as model_NAME |
 | agreement (command) | the same characterisation, the model's 80 periods, and the ripple bench's own deck and measure at the same corner | ripple_model_mv, ripple_transistor_mv, ripple_agreement |
@@ -123,7 +123,7 @@ One bench at one corner while designing: `signoff sim signoff/rosephase.toml BEN
 
 The filter model is a bench element. A tank tuned to 30 kHz picks the fundamental out of drive_out, and its capacitor voltage and inductor current give sin and cos, which are mixed to the phase -s sqrt(pi f / D(T)) of the temperature. So the signal's start, sign and phase all come from the heater drive, and the 16 mV offset and the 10 kOhm per side are present from t = 0. Its common mode is vdd/8, where the PMOS input pair has headroom at ss_cold.
 
-The clock feeds only the sequencer's input bridge. It is a sine through 100 Ohm that crosses half supply at the host's edge times, and a triangle source in the bench places a time point 1 ns after each crossing, where the bridge takes the edge (`benches/host_clock.inc`). drive_in, ref0 and ref1 come through kit buffers with 1 ns edges, and rst_n, pol and rrl_en straight from the host's levels. Every whole-readout deck runs with device bypass off and `reltol=5e-3`, the solver floor found by `make solver-floor` (`doc/solver_floor.rst`), with steps of up to 1 us (250 ns in the trim bench, whose slope windows are 1 us long).
+The clock feeds only the sequencer's input bridge. It is a sine through 100 Ohm that crosses half supply at the host's edge times, and a triangle source in the bench places a time point 1 ns after each crossing, where the bridge takes the edge (`benches/host_clock.inc`). drive_in, ref0 and ref1 come through kit buffers with 1 ns edges, and rst_n, pol and rrl_en straight from the host's levels. Every whole-readout deck runs with device bypass off and `reltol=2e-3`, and the trim deck at `reltol=1e-3`, where the comparator's latched decisions in the SAR hold (`benches/readout_bench.inc`); `make solver-floor` compares each with tighter settings. Steps are up to 1 us long (250 ns in the trim bench, whose slope windows are 1 us long).
 
 Design-review runs, each a make target that writes its results into `doc/`, failures too: `trim-sweep`, `mismatch-ripple`, `ripple-hot`, `crossed-corners` (each block's short decks at the crossed corners, and the benches with rows at ss_cold with 1.98 V and ff_hot with 1.62 V), `retrim-temperature` (the whole readout trimmed at one end of the temperature range and run at the other), `noise-shares` (each device's share of the input noise, schematic), `dead-pol` (the reversed conversion with a deliberate dead-pol patch) `fixed-lag` (the committed fixed lag of the lag_spread bench) and `pol-toggle` (pol toggled by the host inside one whole-circuit conversion at tt).
 
