@@ -127,7 +127,7 @@ ss_cold also takes the high resistor and capacitor models and ff_hot the low one
 Results
 -------
 
-Every figure below is from the CI run of commit 6970c9a (``.ci/run`` on a clean clone, 2026-12-20) unless the column says otherwise. "Extracted" means the whole readout with the drawn transconductor core from its extracted layout, every other block from its schematic and the sequencer from its routed netlist. "Schematic" is ``signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0`` on the same circuits (commit 6748915). "Model" is the real-number model with the parameters that its bench characterised at the corner in the CI run. Ranges cover the injected offsets (-16, 0 and +16 mV) or the temperatures (-40, 27 and 125 C) of the row.
+Every figure below is from the CI run of commit 6970c9a (``.ci/run`` on a clean clone, 2026-12-20) unless the column or the row says otherwise. The phase margins come from the CI run of b5fdd68, after the integrator's nulling resistor was halved, with the integrator's loops opened among the readout's own blocks. "Extracted" means the whole readout with the drawn transconductor core from its extracted layout, every other block from its schematic and the sequencer from its routed netlist. "Schematic" is ``signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0`` on the same circuits (commit 6748915). "Model" is the real-number model with the parameters that its bench characterised at the corner in the CI run. Ranges cover the injected offsets (-16, 0 and +16 mV) or the temperatures (-40, 27 and 125 C) of the row.
 
 .. list-table::
    :header-rows: 1
@@ -228,9 +228,9 @@ Every figure below is from the CI run of commit 6970c9a (``.ci/run`` on a clean 
      - 42 / 77 / 48
      -
      - drive_delay less chopper_delay: -1 / 24 / -15
-   * - Worst phase margin of the seven loops (deg)
+   * - Worst phase margin of the seven loops, -40 to 125 C (deg, CI run of b5fdd68)
      - at least 45
-     - 54.5 / 59.0 / 50.1
+     - 85.6 / 89.9 / 80.9
      -
      -
    * - Bias start-up after the supply ramp (us)
@@ -281,7 +281,7 @@ Model
 
 The real-number model (``model/``, SystemVerilog built with Verilator) has one module a block, each written as its equations, around the sequencer's own RTL. Its parameters come from short decks (``model/decks/``) that ``model/characterise.py`` runs at the bench's corner on the netlist that signoff gives it, the extracted transconductor core included. Nothing is typed in except the bench's own settings (filter offset, 500 uV pp, 10 kOhm a side, 24 um spacing) and the fixed lag, one constant made at tt by ``make model-fixed-lag`` (``model/fixed_lag.txt``, 65.63 mdeg: the source pole with the pins' capacitance, the lag from the pins to the integrator input current, less the ripple loop's lead).
 
-The parameters of the CI run's model benches, with the transconductor core extracted:
+The parameters of the model benches of the CI run of commit b5fdd68 (``.ci/run`` on a clean clone, 2026-12-21), with the transconductor core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +303,7 @@ The parameters of the CI run's model benches, with the transconductor core extra
      - s
      - 1.242e-09
      - 1.661e-09
-     - 9.98e-10
+     - 9.982e-10
      - phase lag from the pins to the integrator input current at 30 kHz, as a delay
    * - cin
      - F
@@ -349,9 +349,9 @@ The parameters of the CI run's model benches, with the transconductor core extra
      - aux voltage per volt of ripple OTA output
    * - ch1_charge
      - C
-     - 2.07e-16
-     - 1.698e-16
-     - 1.875e-16
+     - 2.09e-16
+     - 1.723e-16
+     - 1.807e-16
      - differential charge into the integrator input at a CH1 edge
    * - int_gain
      - V/V
@@ -361,9 +361,9 @@ The parameters of the CI run's model benches, with the transconductor core extra
      - integrator OTA DC gain, loop opened at its gates as in the stability bench
    * - int_gbw
      - Hz
-     - 2.992e+07
-     - 2.378e+07
-     - 3.506e+07
+     - 3.261e+07
+     - 2.223e+07
+     - 4.334e+07
      - integrator OTA unity-gain frequency with the readout's ripple loop in fast mode on its outputs
    * - c_int
      - F
@@ -409,9 +409,9 @@ The parameters of the CI run's model benches, with the transconductor core extra
      - ripple OTA input offset with the DAC's load
    * - ch3_charge
      - C
-     - 1.649e-18
-     - 3.84e-20
-     - 1.877e-18
+     - 1.626e-18
+     - -4.089e-20
+     - 1.872e-18
      - differential charge into the summing nodes at a CH3 edge, less the offset's own pumping
    * - sum_leak
      - A
@@ -529,6 +529,6 @@ Every row of the specification has its bench and every planted fault exists: two
      - the regulated reference's common-gate PMOS 54 mV into triode at ff, res high, 125 C, 1.98 V; Rout 2.9 MOhm at ff, res low, 125 C, 1.62 V
      - ``doc/crossed_corners.rst``
    * - CI time (30 minutes)
-     - 49.4 min on 8 cores, 281 CPU minutes (about 140 minutes on 2 cores)
+     - 64.3 min on 8 cores, 372 CPU minutes (about 186 minutes on 2 cores), clean-clone CI run of b5fdd68
      - the agreement bench's transistor runs and the model's characterisations came on top of the trim and conversion runs
 

@@ -20,33 +20,35 @@ The transconductor's core (pair, folding branches, aux pair, CMFB sense and CH1)
 
 ## Results
 
-The extracted columns come from `.ci/run` on a clean clone of commit 6970c9a on 2026-12-20, which gave the same figures as a clean-clone run of ea40f79 (`signoff run` of both configurations: `rosephase` ended in SIGNOFF OPEN with every failing row in `signoff/pending`, `transconductor` in SIGNOFF PASS). In that run every bench simulates the drawn transconductor core from its extracted layout, every other block from its schematic, and the sequencer from its routed netlist. The model rows come from the model and agreement benches of the same run, whose parameters were characterised on those netlists. The schematic column comes from `signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0` on the netlists of 6748915, which differ from 6970c9a only in the model's files and the AC fixture's solver option (build/schematic_run), and the psrr entry there from `signoff sim signoff/rosephase.toml psrr --corner C --samples 20` on the schematic before the core was drawn, with the same bias and core netlists. The limits are the specification's; rows marked "project" are the project's own. Power at ss_cold and ff_hot is printed by the convert bench (0.83 and 2.06 mW) but judged at tt only.
+The extracted columns come from `.ci/run` on a clean clone of commit b5fdd68 on 2026-12-21 (`signoff run` of both configurations: `rosephase` ended in SIGNOFF OPEN with every failing row in `signoff/pending`, `transconductor` in SIGNOFF PASS). In that run every bench simulates the drawn transconductor core from its extracted layout, every other block from its schematic, and the sequencer from its routed netlist. The model rows come from the model and agreement benches of the same run, whose parameters were characterised on those netlists. The schematic column comes from `signoff sim signoff/rosephase.toml lag lag_spread noise trim --schematic --samples 0` on the circuits of b5fdd68 (build/schematic_run for lag, lag_spread and noise, build/schematic_trim for trim), and the psrr entry there from `signoff sim signoff/rosephase.toml psrr --corner C --samples 20` on the schematic before the core was drawn and the integrator's nulling resistor was halved. The limits are the specification's; rows marked "project" are the project's own. Power at ss_cold and ff_hot is printed by the convert bench (0.83 and 2.06 mW) but judged at tt only.
 
 | Row | Limit | tt | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 125 C) | Schematic, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|---|---|
-| offset, -16 / 0 / +16 mV injected (mV) | within 1 | 0.08 to 0.48 | 0.14 to 0.37 | -0.49 to 0.26 | 0.04 to 0.49 / 0.24 to 0.30 / 0.27 to 0.28 | met |
-| offset_mismatch, 20 samples x 3 offsets (mV) | within 1 | -0.55 to 0.55 | | | | met |
+| offset, -16 / 0 / +16 mV injected (mV) | within 1 | 0.06 to 0.48 | 0.16 to 0.37 | -0.50 to 0.26 | 0.04 to 0.49 / 0.23 to 0.30 / 0.26 to 0.27 | met |
+| offset_mismatch, 20 samples x 3 offsets (mV) | within 1 | -0.48 to 0.52 | | | | met |
 | trim_time (drive periods) | at most 8 | 3.21 | 3.21 | 3.21 | 3.21 | met |
-| ripple, periods 72 to 80 (mV pp) | under 60 | 4.82 | 5.01 | 13.01 | | met, stretch (20) met too |
+| ripple, periods 72 to 80 (mV pp) | under 60 | 1.01 | 0.60 | 8.43 | | met, stretch (20) met too |
+| ripple_floor, periods 72 to 80 (mV pp, project) | at most 0.5 | 0.0021 | 0.0010 | 0.0097 | | met |
 | lag at 30 kHz, -40 to 125 C (deg) | under 0.15 | 0.0129 to 0.0143 | 0.0158 to 0.0179 | 0.0108 to 0.0120 | 0.0124 to 0.0142 / 0.0154 to 0.0187 / 0.0102 to 0.0116 | met |
-| lag_spread from the EMF, -40 to 125 C (mdeg, project) | within 3 of 67.669 | -2.51 to 3.35 | -0.17 to 6.31 | -3.84 to 1.73 | -8.52 to -2.23 / -6.07 to 1.67 / -9.99 to -4.10 (against the extracted fixed lag) | missed (pending) |
-| psrr, worst of 20 samples (dB) | at least 60 | 60.4 | 44.5 | 62.2 | 64.1 / 46.4 / 61.4 | missed at ss_cold (pending) |
+| lag_spread from the EMF, -40 to 125 C (mdeg, project) | within 3 of 67.669 | -2.50 to 3.35 | -0.17 to 6.31 | -3.84 to 1.73 | -8.52 to -2.23 / -6.07 to 1.67 / -9.98 to -4.10 (against the extracted fixed lag) | missed (pending) |
+| psrr, worst of 20 samples (dB) | at least 60 | 60.4 | 46.6 | 62.9 | 64.1 / 46.4 / 61.4 | missed at ss_cold (pending) |
 | transconductor_noise at 30 kHz, +16 mV code (nV/rtHz, project) | at most 18 | 18.9 | 16.8 | 20.4 | 18.8 / 16.8 / 20.4 | missed at tt and ff_hot (pending) |
 | power, heater excluded (mW) | at most 2.4 | 1.284 | | | | met |
-| function_typical, count error (counts) | within 3 | 0.30 | | | | met |
-| function, count error (counts) | within 3 | 0.30 | -0.13 | 2.16 | | met |
-| function_reversed, pol high, at ff_hot (counts, project) | within 3 | | | 0.16 | | met |
+| function_typical, count error (counts) | within 3 | 1.30 | | | | met |
+| function, count error (counts) | within 3 | 1.30 | 1.87 | 1.16 | | met |
+| function_reversed, pol high, at ff_hot (counts, project) | within 3 | | | 1.16 | | met |
 | chopper_skew, drive_out to each CH1 gate (ps, project) | at most 100 | 42 | 77 | 48 | | met (kit cells inside phase_logic not extracted, pending) |
-| vg_cm_low / vg_cm_high through the SAR while linear (V, project) | at least 0.70 / at most 1.00 | 0.786 / 0.827 | 0.698 / 1.277 | 0.877 / 0.927 | 0.803 / 0.847, 0.721 / 1.075, 0.885 / 0.938 | missed at ss_cold (pending) |
-| integrator phase margin, worst of three temperatures (deg) | at least 45 | 54.5 | 59.0 | 50.1 | | met |
-| integrator CMFB phase margin (deg) | at least 45 | 70.1 | 76.7 | 63.0 | | met |
+| vg_cm_low / vg_cm_high through the SAR while linear (V, project) | at least 0.70 / at most 1.00 | 0.787 / 0.824 | 0.698 / 1.325 | 0.879 / 0.921 | 0.804 / 0.843, 0.723 / 1.122, 0.886 / 0.931 | missed at ss_cold (pending) |
+| integrator phase margin, ripple loop in fast mode, worst of three temperatures (deg) | at least 45 | 91.5 | 95.1 | 87.0 | | met |
+| integrator phase margin, ripple loop in slow mode (deg, project) | at least 45 | 85.6 | 90.8 | 80.9 | | met |
+| integrator CMFB phase margin, fast mode (deg) | at least 45 | 87.0 | 89.9 | 83.9 | | met |
 | ripple OTA phase margin (deg) | at least 45 | 109.2 | 115.2 | 107.4 | | met |
 | ripple OTA CMFB phase margin (deg) | at least 45 | 94.3 | 95.8 | 93.8 | | met |
 | summing-node common-mode loop margin (deg, project) | at least 45 | 91.4 | 91.4 | 91.3 | | met |
 | transconductor CMFB phase margin (deg) | at least 45 | 93.6 | 93.5 | 89.2 | | met |
 | bias start-up, from the start of the ramp (us) | at most 20 | 6.63 | 7.84 | 5.54 | | met |
 | phase_error of a 1 s conversion beyond the fixed lag (mdeg, model) | within 10 (stretch 2) | 0.01 | 6.93 | -4.65 | | met, stretch missed at ss_cold and ff_hot |
-| model_agreement, model against transistor ripple (share of the allowance) | at most 1 | 0.74 (1.11 against 4.82 mV) | 0.94 (0.29 against 5.01 mV) | 0.94 (8.31 against 13.01 mV) | | met |
+| model_agreement, model against transistor ripple (share of the allowance) | at most 1 | 0.02 (1.11 against 1.01 mV) | 0.06 (0.29 against 0.60 mV) | 0.02 (8.31 against 8.43 mV) | | met |
 | logic_bench, failed checks of the bench around the model | 0 | 0 of 88,257 | | | | met |
 | logic_reset, unknown outputs after reset in Icarus, RTL and routed netlist | 0 | 0 | | | | met |
 | flow_routing, route violations | 0 | 0 | | | | met |
@@ -54,7 +56,7 @@ The extracted columns come from `.ci/run` on a clean clone of commit 6970c9a on 
 | flow setup / hold slack, fast corner with 5 % derate (ns) | at least 0 | 623.96 / 0.194 | | | | met |
 | lag on the drawn core alone (`transconductor.toml`, deg) | under 0.15 | 0.0129 to 0.0143 | 0.0158 to 0.0179 | 0.0108 to 0.0120 | | met |
 
-The model bench also prints, with noise on (an estimate from `.noise`), a phase noise of 9.1, 6.7 and 6.3 mdeg rms a 1 s conversion at tt, ss_cold and ff_hot, that is a resolution of 67, 48 and 48 mK, and an integrator ripple over the whole conversion of 29.8, 24.1 and 45.1 mV pp (2.1, 2.9 and 9.2 mV without noise, pending as conversion_ripple against the 20 mV target). `doc/datasheet.rst` gives the model's parameters at each corner.
+The model bench also prints, with noise on (an estimate from `.noise`), a phase noise of 8.7, 7.6 and 8.4 mdeg rms a 1 s conversion at tt, ss_cold and ff_hot, that is a resolution of 64, 54 and 63 mK, and an integrator ripple over the whole conversion of 29.8, 21.1 and 45.1 mV pp (2.1, 2.9 and 9.2 mV without noise, pending as conversion_ripple against the 20 mV target). `doc/datasheet.rst` gives the model's parameters at each corner.
 
 The drawn core passes KLayout's DRC, Magic's full rules and LVS, and its planted layout fault (`tests/faults/core_sink_swap.patch`) is caught by LVS. The three planted faults of `rosephase.toml` are caught in the same run: the start-up slip (`tests/faults/bias_startup_slip.patch`) by `bias_startup`, the drive-capacitor slip in phase_logic (`tests/faults/drive_cap_slip.patch`) by the model's `phase_error` at every corner (90.6, 164.5 and 64.9 mdeg in a run by hand), and the sequencer slip that flags only code 63 (`tests/faults/trim_limit_top_only.patch`) by the logic bench (6 failures in a run by hand). With the deliberate dead-pol patch, the reversed conversion at ff_hot counts 12 where 50.8 are due (`make dead-pol`, `doc/dead_pol.txt`, before the sequencer was routed).
 
@@ -136,10 +138,10 @@ Design-review runs, each a make target that writes its results into `doc/`, fail
 | model against transistors, wall time a drive period | model 31 us (0.92 s for the 30,000 periods of a 1 s conversion, noise off); transistor ripple deck 11.8 s (944 s for 80 periods, about 354,000 s a simulated second) | the CI run of 6970c9a at tt, model bench and agreement bench, under the full CI load |
 | characterisation of the model's parameters | 59 to 81 CPU seconds a corner | the same run's model benches (characterise_cpu_s) |
 | longest bench under the full CI load | convert at ff_hot, 23.8 of its 70 min; ripple at ff_hot and agreement at tt, 17.2 and 15.7 of their 60; model 1.1 of its 8 | the CI run of 6970c9a, from each run's files |
-| CI wall time on a clean clone | 49 min 25 s on 8 cores | the CI run of 6970c9a, alone on the machine (the run of ea40f79 took 57 min 38 s beside a two-core design-review run) |
-| CPU time of the whole run | 281 CPU minutes, about 140 minutes on 2 cores | user and system time of the run of 6970c9a, halved for 2 cores; the run of 6632c00 at the last landing took 193 |
+| CI wall time on a clean clone | 64 min 16 s on 8 cores | the CI run of b5fdd68, with a two-core schematic trim run beside it for its first 13 minutes (6970c9a took 49 min 25 s alone) |
+| CPU time of the whole run | 372 CPU minutes, about 186 minutes on 2 cores | user and system time of the run of b5fdd68, halved for 2 cores; the run of 6970c9a took 281 and the run of 6632c00 193 |
 
-CI misses its 30-minute aim on 8 cores, and on a 2-core machine it would now pass the 120-minute limit (`signoff/pending`, ci_time). The agreement bench's three 80-period transistor runs (about 45 CPU minutes, the same deck as the ripple bench), the model's characterisation at three corners and under the planted fault, and the flow in the build came on top of the 193 CPU minutes of the last landing, of which 69 trim runs and the four 160-period conversions are the largest shares.
+CI misses its 30-minute aim on 8 cores, and on a 2-core machine it would pass the 120-minute limit (`signoff/pending`, ci_time). Since 6970c9a the whole-readout decks run with device bypass off, and the stability bench solves four operating points of the whole front end in each of its nine runs. The agreement bench's three 80-period transistor runs (about 45 CPU minutes, the same deck as the ripple bench), the model's characterisation at three corners and under the planted fault, and the flow in the build came on top of the 193 CPU minutes of the last landing, of which 69 trim runs and the four 160-period conversions are the largest shares.
 
 ## Tools
 
