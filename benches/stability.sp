@@ -4,7 +4,7 @@
 
 * With the readout's blocks in the same matrix, Sparse 1.3's pivoting moved the ripple OTA's
 * margin by 1.3 deg at ff_hot and -40 C and put a false crossing into its CMFB loop at tt and
-* 125 C. KLU gives every loop the figure that it has alone.
+* 125 C. With KLU every loop reads within 0.001 deg of what it reads alone.
 .options klu
 .include ../build/stability/open_loops.inc
 .include ../spice/transconductor.sp

@@ -253,7 +253,7 @@ A loose tolerance flipped a latched decision
   At ``reltol=5e-3`` the short ripple and conversion runs matched the tightest settings, but one trim of the mismatch run (tt, 0 mV, sample 18) ended on code 48 where ``reltol=2e-3``, ``1e-3`` and ``3e-4`` all give 32. The sequencer raises the comparator's strobe and the integrator's reset on the same clock edge. The comparator latched the right decision, and 30 ns later, in one long step across the reset pulling its inputs together, the solver's next solution had the SR latch in its other state. The whole-readout decks went to ``reltol=2e-3``, and the trim deck later to ``1e-3`` (below).
 
 Sparse pivoting moved the small loops of the stability bench
-  With the readout's blocks added to the stability bench, the ripple OTA's margin moved from 107.4 to 108.7 deg at ff_hot and -40 C, and its CMFB loop read a false crossing at 5.5 MHz and 191.5 deg at tt and 125 C, although neither loop shares a node with those blocks. The default Sparse 1.3 solver pivots the whole matrix at once. With ``.options klu`` every one of those loops reads what it read alone, at every corner and temperature, so the stability bench uses KLU. The bench also excites loops that share no node together, one sweep for each pair, and holds every static gate with a level instead of a kit buffer, because the buffers doubled the time of each operating point.
+  With the readout's blocks added to the stability bench, the ripple OTA's margin moved from 107.4 to 108.7 deg at ff_hot and -40 C, and its CMFB loop read a false crossing at 5.5 MHz and 191.5 deg at tt and 125 C, although neither loop shares a node with those blocks. The default Sparse 1.3 solver pivots the whole matrix at once. With ``.options klu`` every one of those loops reads within 0.001 deg of what it read alone, at every corner and temperature, so the stability bench uses KLU. The bench also excites loops that share no node together, one sweep for each pair, and holds every static gate with a level instead of a kit buffer, because the buffers doubled the time of each operating point.
 
 A latched decision flipped again at reltol=2e-3
   With the new nulling resistor, the trim of mismatch sample 6 (tt, 0 mV) ended on code 15 at ``reltol=2e-3``, where ``1e-3`` gives 30, as the previous integrator does at both settings. As with sample 18 at 5e-3, the comparator latched the right decision, and while its strobe was still high and the reset pulled the integrator outputs together, the SR latch came out in its other state about 360 ns later. The trim deck now runs at ``reltol=1e-3``, which took 64 CPU s on that sample against 81 s at 2e-3, and ``make solver-floor`` reruns both samples at each setting.

@@ -137,7 +137,7 @@ Design-review runs, each a make target that writes its results into `doc/`, fail
 | trim run with the drawn core | 45 s extracted against 23 s schematic | `signoff sim signoff/rosephase.toml trim --corner tt --samples 0 --at vos_mv=16`, with and without `--schematic`, side by side, before the layout key landed |
 | model against transistors, wall time a drive period | model 31 us (0.92 s for the 30,000 periods of a 1 s conversion, noise off); transistor ripple deck 11.8 s (944 s for 80 periods, about 354,000 s a simulated second) | the CI run of 6970c9a at tt, model bench and agreement bench, under the full CI load |
 | characterisation of the model's parameters | 59 to 81 CPU seconds a corner | the same run's model benches (characterise_cpu_s) |
-| longest bench under the full CI load | convert at ff_hot, 23.8 of its 70 min; ripple at ff_hot and agreement at tt, 17.2 and 15.7 of their 60; model 1.1 of its 8 | the CI run of 6970c9a, from each run's files |
+| longest bench under the full CI load | convert at ss_cold, 31 of its 70 min, and convert at tt and ff_hot and convert_reversed at ff_hot, 30 each, all over a third of their limit (pending, ci_time); agreement 19 of its 60; ripple at ff_hot 16 of its 60; model 2 of its 8; stability at most 79 s a run | the CI run of b5fdd68, from the times of each run's files |
 | CI wall time on a clean clone | 64 min 16 s on 8 cores | the CI run of b5fdd68, with a two-core schematic trim run beside it for its first 13 minutes (6970c9a took 49 min 25 s alone) |
 | CPU time of the whole run | 372 CPU minutes, about 186 minutes on 2 cores | user and system time of the run of b5fdd68, halved for 2 cores; the run of 6970c9a took 281 and the run of 6632c00 193 |
 
